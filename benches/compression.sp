@@ -1,0 +1,23 @@
+* DITAN input 1 dB compression at 500 MHz, transient power sweep
+vsrc src 0 dc 0 sin(0 1m 500e6)
+rsrc src ext 50
+.include benches/include/pin.spice
+.include benches/include/awake.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out_p out_n
+* Open-circuit source amplitudes from -30 to +4 dBm of available power, in 2 dB steps.
+let level_dbm = -30
+while level_dbm < 5
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^(level_dbm / 10))
+  alter @vsrc[sin] = [ 0 $&amplitude 500e6 ]
+  tran 10p 40n 0 20p
+  let output = v(out_p) - v(out_n)
+  wrdata compression_{$&level_dbm}.txt output
+  let level_dbm = level_dbm + 2
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+* DITAN gain, rf_in pin to out_p - out_n, 50 to 860 MHz
+vsrc src 0 dc 0 ac 1
+rsrc src ext 50
+.include benches/include/pin.spice
+.include benches/include/awake.spice
+
+.control
+set num_threads=1
+save rf_in out_p out_n
+ac dec 100 50e6 860e6
+let gain_db = db((v(out_p) - v(out_n)) / v(rf_in))
+meas ac gain_min_db min gain_db
+meas ac gain_max_db max gain_db
+meas ac gain_500m_db find gain_db at=500e6
+.endc
+.end

@@ -1,0 +1,63 @@
+.subckt ditan_core vdd vss rf_in d_cgn d_cgp d_csn d_csp vb_cgn vb_cgp vb_csn vb_csp bias_en bias_en_b fast fast_b
+
+* CG STACK
+* Both bodies are tied to rf_in (isolated p-well for the nMOS), because Vgs_n + Vsg_p must fit under 1.62 V at ss_cold.
+xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=29 as=29 pd=105.8 ps=105.8 $ carries most of the 20 mS, L 0.25 halves gds against L 0.15
+xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ wide for a low Vdsat, so its Vsd fits beside the load drop
+
+* CG LOADS
+xrcgn1 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ unit of 720 ohm, two give R_CG 360 ohm
+xrcgn2 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcgp1 d_cgp vss vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcgp2 d_cgp vss vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+
+* CG GATE DECOUPLING
+xcdcgn vb_cgn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, holds the gate against Cgs from rf_in
+xcdcgp vb_cgp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+
+* CS PAIR
+xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.25 nf=10 ad=43.5 as=43.5 pd=155.8 ps=155.8 $ LVT because nfet_01v8 flicker noise doubles F - 1 at 100 MHz
+xcsp d_csp gate_csp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=116 as=116 pd=423.2 ps=423.2 $ L 0.25 for ro, at L 0.15 gds was a third of the load
+
+* CS LOADS
+* R_CS is five CG load units in parallel, so both sides track. The sleep switch adds about 10 percent.
+xrcsn1 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsn2 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsn3 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsn4 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsn5 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsp1 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsp2 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsp3 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsp4 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcsp5 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+
+* SLEEP SWITCHES
+xsleepn rail_csn bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ about 17 ohm on at tt, a small fixed part of R_CS
+xsleepp rail_csp bias_en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48 $ about 13 ohm on at tt
+
+* CS GATE COUPLING
+xccsn rf_in gate_csn sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, over ten times the gate load with Miller
+xccsp rf_in gate_csp sky130_fd_pr__cap_mim_m3_1 w=60 l=80 $ 9.6 pF against 0.57 pF of gate
+xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, tau over 100 ns with the MIM
+xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* FAST CHARGE
+* LVT transmission gates, because a standard-Vt pair stalls near mid-rail at 1.62 V.
+xfastnn vb_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xfastnp vb_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xfastpn vb_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xfastpp vb_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* WIRE LOADS
+cw_rf_in rf_in vss 20f $ wire estimate
+cw_d_cgn d_cgn vss 10f $ wire estimate
+cw_d_cgp d_cgp vss 10f $ wire estimate
+cw_d_csn d_csn vss 10f $ wire estimate
+cw_d_csp d_csp vss 10f $ wire estimate
+cw_gate_csn gate_csn vss 5f $ wire estimate
+cw_gate_csp gate_csp vss 5f $ wire estimate
+cw_rail_csn rail_csn vss 5f $ wire estimate
+cw_rail_csp rail_csp vss 5f $ wire estimate
+
+.ends ditan_core
