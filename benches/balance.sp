@@ -12,5 +12,6 @@ let imbalance = abs(db(v(out_p)) - db(v(out_n)))
 let phase_error = abs(180 - abs(180 / pi * (ph(v(out_p)) - ph(v(out_n)))))
 meas ac imbalance_db find imbalance at=500e6
 meas ac phase_error_deg find phase_error at=500e6
+rusage time
 .endc
 .end

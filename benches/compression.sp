@@ -19,5 +19,6 @@ while level_dbm < 5
   wrdata compression_{$&level_dbm}.txt output
   let level_dbm = level_dbm + 2
 end
+rusage time
 .endc
 .end

@@ -12,5 +12,6 @@ let gain_db = db((v(out_p) - v(out_n)) / v(rf_in))
 meas ac gain_min_db min gain_db
 meas ac gain_max_db max gain_db
 meas ac gain_500m_db find gain_db at=500e6
+rusage time
 .endc
 .end

@@ -20,5 +20,6 @@ let nf_high_db = nf_db[length(nf_db) - 1]
 echo "nf_max_db = $&nf_max_db"
 echo "nf_100m_db = $&nf_low_db"
 echo "nf_860m_db = $&nf_high_db"
+rusage time
 .endc
 .end

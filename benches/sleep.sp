@@ -21,5 +21,6 @@ let vccd_ua = -i_vccd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "idd_vdd_ua = $&vdd_ua"
 echo "idd_vccd_ua = $&vccd_ua"
+rusage time
 .endc
 .end

@@ -19,5 +19,6 @@ let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let s11_conj = real(S_1_1) - j(imag(S_1_1))
 let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta * s11_conj) + mag(S_1_2 * S_2_1))
 meas sp mu_min min mu
+rusage time
 .endc
 .end

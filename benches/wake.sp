@@ -1,8 +1,10 @@
 * DITAN wake-up, whole circuit on transistors with a 500 MHz tone
 * Two runs: the 1 nF starts at 0 V and then at vdd. The first run also sleeps and wakes a second time.
+* The tone is on only from just before ready to the end of each settled window, starting on a zero crossing,
+* so the rest of the wake runs with long steps. At -40 dBm the circuit is linear and the tone does not move the wake.
 .param x_case=0
 .param tone=6.32m
-vsrc src 0 dc 0 sin(0 {tone} 500e6)
+bsrc src 0 v = {tone} * sin(2 * pi * 500e6 * time) * (u(time - 860e-9) - u(time - 1700e-9) + u(time - 2840e-9))
 rsrc src ext 50
 .include benches/include/pin.spice
 .include benches/include/whole.spice
@@ -11,7 +13,7 @@ rsrc src ext 50
 * RESET, WAKE, SLEEP, WAKE
 vrst rst_drive 0 pwl(0 0 60n 0 61n {vccd})
 rrst rst_drive rst_n 1k
-ven en_drive 0 pwl(0 0 100n 0 101n {vccd} 1300n {vccd} 1301n 0 1800n 0 1801n {vccd})
+ven en_drive 0 pwl(0 0 100n 0 101n {vccd} 1700n {vccd} 1701n 0 2100n 0 2101n {vccd})
 ren en_drive en 1k
 
 .control
@@ -20,12 +22,14 @@ save en ready rf_in out_p out_n
 set wr_singlescale
 set wr_vecnames
 
-tran 20p 2900n 0 50p
+tran 20p 3700n 0 500p
 wrdata wake_x0.txt v(en) v(ready) v(rf_in) v(out_p) v(out_n)
+rusage time
 
 alterparam x_case=1
 reset
-tran 20p 1300n 0 50p
+tran 20p 1700n 0 500p
 wrdata wake_xvdd.txt v(en) v(ready) v(rf_in) v(out_p) v(out_n)
+rusage time
 .endc
 .end

@@ -13,74 +13,107 @@ cw_rb rb vss 2f $ wire estimate
 * REFERENCE POWER-DOWN
 * The LVT mirror sources sit on a switched rail because at Vsg = 0 they leak about 0.1 uA
 * each when hot, which the standard-Vt switch cuts to a few nA.
-xmp_rail vdd_sw bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32 $ about 10 mV drop at 0.4 mA
+xmp_rail vdd_sw bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.92 ps=133.92 $ about 10 mV drop at 0.4 mA
 cw_vdd_sw vdd_sw vss 20f $ wire estimate
 xmp_pgate_off pgate bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmn_kick_off kick bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
-* CG REPLICA
-* The top resistor drops only about 75 mV, so vb_cgn can sit close to vdd at ss and -40 C,
-* where the two CG gate-source voltages take all but about 0.1 V of the supply.
-xr_cgtop vdd cgn_raw vss sky130_fd_pr__res_high_po w=1.41 l=5.3
-xmn_cgrep cgn_raw cgn_raw cg_mid cg_mid sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58 $ CG nMOS / 20, body to source as in the core
-xmp_cgrep cgp_raw cgp_raw cg_mid cg_mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58 $ CG pMOS / 20
-xmp_sinkref sink_gate pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 10 uA
-xmn_sinkref sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32 $ low current density
-xmn_cgsink cgp_raw sink_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=111.6 ps=111.6 $ moderate inversion, saturated down to about 0.1 V
-cw_cgn_raw cgn_raw vss 5f $ wire estimate
-cw_cg_mid cg_mid vss 5f $ wire estimate
-cw_cgp_raw cgp_raw vss 5f $ wire estimate
+* BIAS LINES
+* Every generator copies one 11 uA branch, so the CS to CG current ratio rests on two mirrors
+* only. Both lines run near weak inversion, for a low Vdsat, at L 1 so that the outputs copy
+* well with a few hundred mV across them.
+xmp_sinkref sink_gate pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xmn_sinkref sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xmn_topref top_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xmp_topdiode top_gate top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 xmn_sink_off sink_gate bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmp_top_off top_gate bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 cw_sink_gate sink_gate vss 5f $ wire estimate
+cw_top_gate top_gate vss 5f $ wire estimate
+
+* BIAS LINE WAKE KICK
+* The lines carry several pF of mirror gates and only 11 uA, so they would take 200 ns to
+* reach their levels. The enable edges throw each line most of the way through a MIM, and
+* its diode pulls back any overshoot within a few ns.
+xc_top_kick bias_en_b top_gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF
+xc_sink_kick sink_gate bias_en sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+
+* CG REPLICA
+* A tenth of the CG stack between a top source and a bottom sink, with its mid-node held
+* near vdd/2 by a divider, so X lands where both CG devices have equal headroom. The divider
+* takes up any difference between the top and bottom currents.
+xmn_cgrep cgn_raw cgn_raw x_rep x_rep sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ CG nMOS / 10, body to source as in the core
+xmp_cgrep cgp_raw cgp_raw x_rep x_rep sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74 $ CG pMOS / 10
+xr_xtop vdd_sw x_rep vss sky130_fd_pr__res_high_po w=0.35 l=10.2
+xr_xbot x_rep x_bottom vss sky130_fd_pr__res_high_po w=0.35 l=11.5
+xmn_xsw x_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+cw_cgn_raw cgn_raw vss 5f $ wire estimate
+cw_x_rep x_rep vss 5f $ wire estimate
+cw_cgp_raw cgp_raw vss 5f $ wire estimate
+cw_x_bottom x_bottom vss 2f $ wire estimate
+
+* CG TOP SOURCE AND BOTTOM SINK
+xmp_cgtop cgn_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=276 l=1 nf=64 ad=80.04 as=80.04 pd=313.12 ps=313.12 $ saturated with 0.1 V across it at ss, -40 C
+xmn_cgsink cgp_raw sink_gate vss vss sky130_fd_pr__nfet_01v8 w=276 l=1 nf=64 ad=80.04 as=80.04 pd=313.12 ps=313.12 $ saturated down to 0.15 V
 
 * CS NMOS REPLICA
-* A resistor level shift between drain and gate lifts the replica drain toward the CS drain
-* level. An MOS shift was tried first and left no headroom at ss and -40 C.
-xmp_csnsrc csn_drain pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=12.76 as=12.76 pd=50.38 ps=50.38 $ 55 uA
-xmn_csnrep csn_drain csn_raw vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 nf=1 ad=0.82 as=0.82 pd=3.42 ps=3.42 $ CS nMOS / 50, widened for the narrow finger
-xr_csnshift csn_drain csn_raw vss sky130_fd_pr__res_high_po w=0.35 l=85 $ 0.4 V at 5 uA
-xmn_csnsink csn_raw kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ 5 uA
+* A resistive divider from drain to gate holds the replica drain near the CS drain at every
+* corner. A fixed shift current let the replica Vds drift 0.2 V from the core, and DIBL then
+* moved the CS current by 13%. The boost follower charges the CS coupling MIM at wake, since
+* the divider alone gives about 10 uA.
+xmp_csnsrc csn_drain top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=144.7 l=1 nf=36 ad=41.963 as=41.963 pd=165.58 ps=165.58
+xmn_csnrep csn_drain csn_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58 $ CS nMOS / 50
+xr_csnshift csn_drain csn_raw vss sky130_fd_pr__res_high_po w=0.35 l=105
+xr_csnbottom csn_raw vss vss sky130_fd_pr__res_high_po w=0.35 l=125
+xmn_csn_boost vdd_sw csn_drain csn_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ off once the shift is under Vt
 cw_csn_drain csn_drain vss 5f $ wire estimate
 cw_csn_raw csn_raw vss 5f $ wire estimate
 
 * CS PMOS REPLICA
-xmn_cspsink csp_drain kick vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=11 ad=3.19 as=3.19 pd=17.38 ps=17.38 $ 55 uA
-xmp_csprep csp_drain csp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 nf=1 ad=2.12 as=2.12 pd=7.88 ps=7.88 $ CS pMOS / 50, widened for the narrow finger
-xr_cspshift csp_raw csp_drain vss sky130_fd_pr__res_high_po w=0.35 l=85 $ 0.4 V at 5 uA
-xmp_cspsrc csp_raw pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 5 uA
+xmn_cspsink csp_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=188.4 l=1 nf=36 ad=54.636 as=54.636 pd=209.28 ps=209.28
+xmp_csprep csp_drain csp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ CS pMOS / 50
+xr_cspshift csp_raw csp_drain vss sky130_fd_pr__res_high_po w=0.35 l=43
+xmp_cspsrc csp_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+xmp_csp_boost vss csp_drain csp_raw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ off once the shift is under Vt
 cw_csp_drain csp_drain vss 5f $ wire estimate
 cw_csp_raw csp_raw vss 5f $ wire estimate
 
 * TAIL REPLICA
-xmp_tailsrc tail_raw pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=10.44 as=10.44 pd=41.22 ps=41.22 $ 45 uA
-xmn_tailrep tail_raw tail_raw tail_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ tail / 40
-xr_taildeg tail_src vss vss sky130_fd_pr__res_high_po w=1.41 l=16 $ degeneration x 40
+xmp_tailsrc tail_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=77.3 l=1 nf=16 ad=22.417 as=22.417 pd=86.58 ps=86.58
+xmn_tailrep tail_raw tail_raw tail_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ tail / 80
+xr_taildeg tail_source vss vss sky130_fd_pr__res_high_po w=1.41 l=33.7 $ degeneration x 80
 cw_tail_raw tail_raw vss 5f $ wire estimate
-cw_tail_src tail_src vss 2f $ wire estimate
+cw_tail_source tail_source vss 2f $ wire estimate
 
 * FOLLOWER GATE LEVEL
-* vb_sf is one follower gate-source voltage above an IR drop that sets the output level.
-xmp_sfsrc sf_raw pgate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=22.9 ps=22.9 $ 25 uA
-xmn_sfrep sf_raw sf_raw sf_low sf_low sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=2.08 ps=2.08 $ follower / 80
-xr_sflow sf_low vss vss sky130_fd_pr__res_high_po w=0.35 l=26 $ output level near 0.65 V
+xmp_sfsrc sf_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=35.2 l=1 nf=8 ad=10.208 as=10.208 pd=39.84 ps=39.84
+xmn_sfrep sf_raw sf_raw sf_low sf_low sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ follower / 200
+xmn_sflow sf_low sf_low vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08
+xmn_sf_boost vdd bias_en vb_sf vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ precharge, cut off by body effect above vdd - 0.7 V
 cw_sf_raw sf_raw vss 5f $ wire estimate
 cw_sf_low sf_low vss 2f $ wire estimate
 
 * OUTPUT FILTERS
-xrf_cgn cgn_raw vb_cgn vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcf_cgn vb_cgn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrf_cgp cgp_raw vb_cgp vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcf_cgp vb_cgp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The CG gate lines have no local capacitor, because the core decoupling closes the filter.
+xrf_cgn cgn_gated vb_cgn vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrf_cgp cgp_gated vb_cgp vss sky130_fd_pr__res_high_po w=0.35 l=2
 xrf_csn csn_raw vb_csn vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcf_csn vb_csn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrf_csp csp_raw vb_csp vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcf_csp vb_csp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrf_sf sf_raw vb_sf vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcf_sf vb_sf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrf_tail tail_raw vb_tail vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrf_tail tail_raw vb_tail vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcf_tail vb_tail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * OUTPUT POWER-DOWN
+* The CG lines are opened from the replica asleep, because with vb_cgn and vb_cgp at vdd the
+* replica would power vdd_sw through the divider and the LVT mirrors would leak 0.7 uA at ff_hot.
+xmp_cgn_switch cgn_gated bias_en_b cgn_raw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmn_cgp_switch cgp_gated bias_en cgp_raw vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+cw_cgn_gated cgn_gated vss 2f $ wire estimate
+cw_cgp_gated cgp_gated vss 2f $ wire estimate
+xmp_cgn_off vb_cgn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmp_cgp_off vb_cgp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmp_csp_off vb_csp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmn_csn_off vb_csn bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

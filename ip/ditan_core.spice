@@ -2,14 +2,18 @@
 
 * CG STACK
 * Both bodies are tied to rf_in (isolated p-well for the nMOS), because Vgs_n + Vsg_p must fit under 1.62 V at ss_cold.
-xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=29 as=29 pd=105.8 ps=105.8 $ carries most of the 20 mS, L 0.25 halves gds against L 0.15
-xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ wide for a low Vdsat, so its Vsd fits beside the load drop
+xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ about 4 uA/um, near weak inversion, carries two thirds of the 20 mS
+xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ about 2.8 uA/um, so its Vdsat stays low at 105 C
 
 * CG LOADS
 xrcgn1 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ unit of 720 ohm, two give R_CG 360 ohm
 xrcgn2 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcgp1 d_cgp vss vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcgp2 d_cgp vss vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcgp1 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcgp2 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+
+* CG SLEEP SWITCH
+* The CG pair leaks about 1.4 uA at ff_hot when asleep with vb_cgn at vdd, so the pMOS load is opened at its rail end.
+xsleepcg rail_cgp bias_en vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=126.96 ps=126.96 $ about 6 ohm on, under 2 percent of R_CG
 
 * CG GATE DECOUPLING
 xcdcgn vb_cgn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, holds the gate against Cgs from rf_in
@@ -32,7 +36,7 @@ xrcsp3 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
 xrcsp4 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
 xrcsp5 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
 
-* SLEEP SWITCHES
+* CS SLEEP SWITCHES
 xsleepn rail_csn bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ about 17 ohm on at tt, a small fixed part of R_CS
 xsleepp rail_csp bias_en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48 $ about 13 ohm on at tt
 
@@ -43,11 +47,23 @@ xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm
 xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * FAST CHARGE
+* While fast is high each CS gate is held by a local replica of its own bias instead of by its
+* bias line. X still moves by up to 1 V at that time, and the coupling MIMs would push that
+* charge into vb_csn and vb_csp, which then take microseconds to recover. Each replica is a
+* twentieth of one CS device as a diode, fed by a twentieth of the other CS device from the
+* other line, because both devices carry the same current.
+xcopypn copy_csp vb_csn copy_pn_source vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=8.08 ps=8.08 $ CS nMOS / 20
+xcopypsw copy_pn_source fast vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ about 10 mV at 125 uA
+xcopypd copy_csp copy_csp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ CS pMOS / 20
+xcopynp copy_csn vb_csp copy_np_source vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ CS pMOS / 20
+xcopynsw copy_np_source fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74 $ about 10 mV at 125 uA
+xcopynd copy_csn copy_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=8.08 ps=8.08 $ CS nMOS / 20
+
 * LVT transmission gates, because a standard-Vt pair stalls near mid-rail at 1.62 V.
-xfastnn vb_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xfastnp vb_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xfastpn vb_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xfastpp vb_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * WIRE LOADS
 cw_rf_in rf_in vss 20f $ wire estimate
@@ -57,7 +73,12 @@ cw_d_csn d_csn vss 10f $ wire estimate
 cw_d_csp d_csp vss 10f $ wire estimate
 cw_gate_csn gate_csn vss 5f $ wire estimate
 cw_gate_csp gate_csp vss 5f $ wire estimate
+cw_rail_cgp rail_cgp vss 5f $ wire estimate
 cw_rail_csn rail_csn vss 5f $ wire estimate
 cw_rail_csp rail_csp vss 5f $ wire estimate
+cw_copy_csn copy_csn vss 5f $ wire estimate
+cw_copy_csp copy_csp vss 5f $ wire estimate
+cw_copy_pn_source copy_pn_source vss 2f $ wire estimate
+cw_copy_np_source copy_np_source vss 2f $ wire estimate
 
 .ends ditan_core

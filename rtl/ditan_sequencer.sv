@@ -77,10 +77,11 @@ module ditan_sequencer #(
   end
 
   // OUTPUTS
-  assign start  = start_q;
-  assign fast   = fast_q;
-  assign fast_b = ~fast_q;
-  assign ready  = ready_q;
+  // Gated with bias_en as well, so every output drops with en at once and is defined while asleep.
+  assign start  = start_q & bias_en;
+  assign fast   = fast_q & bias_en;
+  assign fast_b = ~fast;
+  assign ready  = ready_q & bias_en;
 
 endmodule
 

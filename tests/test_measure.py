@@ -135,3 +135,4 @@ def test_compression_point_interpolates_in_either_order(reverse):
 def test_compression_point_not_reached_fails():
     with pytest.raises(MeasureError):
         compression.compression_point([-30.0, -20.0], [15.0, 14.8])
+

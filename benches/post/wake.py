@@ -5,14 +5,17 @@ from measure import MeasureError, crossing, gain_db, read_waveforms, worst
 
 TONE_HZ = 500e6
 WINDOW_PERIODS = 10
-SETTLED_END_NS = {"x0_first": 1290.0, "x0_second": 2890.0, "xvdd_first": 1290.0}
+WINDOW_S = WINDOW_PERIODS / TONE_HZ
+DRIFT_LIMIT_DB = 0.05
 
-# Each wake: record, en rising after this time, window end for the settled gain.
+# Each wake: its record, the time after which en rises, and the end of its settled window.
+# The settled gain is taken twice, 200 ns apart; a gain still moving by more than DRIFT_LIMIT_DB is not settled.
 WAKES = [
-    ("x0_first", "wake_x0.txt", 0.0),
-    ("x0_second", "wake_x0.txt", 1500e-9),
-    ("xvdd_first", "wake_xvdd.txt", 0.0),
+    ("x0_first", "wake_x0.txt", 0.0, 1690e-9),
+    ("x0_second", "wake_x0.txt", 1900e-9, 3690e-9),
+    ("xvdd_first", "wake_xvdd.txt", 0.0, 1690e-9),
 ]
+DRIFT_SPACING_S = 200e-9
 
 
 def measure_wake(waves, en_after, settled_end, supply):
@@ -23,39 +26,52 @@ def measure_wake(waves, en_after, settled_end, supply):
     t_ready = crossing(waves["time"], waves["v(ready)"], half, rising=True, after=t_en)
     if t_ready is None:
         raise MeasureError("ready never rises after en")
-    window = WINDOW_PERIODS / TONE_HZ
-    if t_ready + window > settled_end - window:
-        raise MeasureError("ready rises too late to leave a settled window")
+    if t_ready + WINDOW_S > settled_end - DRIFT_SPACING_S - WINDOW_S:
+        raise MeasureError("ready rises too late to leave settled windows")
     at_ready = gain_db(waves, TONE_HZ, t_ready, WINDOW_PERIODS)
-    settled = gain_db(waves, TONE_HZ, settled_end - window, WINDOW_PERIODS)
+    earlier = gain_db(waves, TONE_HZ, settled_end - DRIFT_SPACING_S - WINDOW_S, WINDOW_PERIODS)
+    settled = gain_db(waves, TONE_HZ, settled_end - WINDOW_S, WINDOW_PERIODS)
+    drift = abs(settled - earlier)
     return {
         "ready_ns": (t_ready - t_en) * 1e9,
         "gain_db": settled,
         "gain_at_ready_db": at_ready,
         "gain_error_db": abs(at_ready - settled),
+        "drift_db": drift,
     }
+
+
+def summarise(results):
+    """Worst of the wakes; refuses a gain that is still moving at the end of its window."""
+    unsettled = [name for name, r in results.items() if r["drift_db"] > DRIFT_LIMIT_DB]
+    _, ready_ns = worst({name: r["ready_ns"] for name, r in results.items()}, "max")
+    _, gain = worst({name: r["gain_db"] for name, r in results.items()}, "min")
+    summary = {"ready_ns": ready_ns, "gain_db": gain}
+    if not unsettled:
+        _, summary["gain_error_db"] = worst({name: r["gain_error_db"] for name, r in results.items()}, "max")
+    return summary, unsettled
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VCCD") or os.environ["SIGNOFF_VDD"])
-    results = {}
     records = {}
-    for name, record, en_after in WAKES:
+    results = {}
+    for name, record, en_after, settled_end in WAKES:
         if record not in records:
             records[record] = read_waveforms(os.path.join(folder, record))
-        results[name] = measure_wake(records[record], en_after, SETTLED_END_NS[name] * 1e-9, supply)
+        results[name] = measure_wake(records[record], en_after, settled_end, supply)
 
     for name, figures in results.items():
         for figure, value in figures.items():
             print(f"{name}_{figure} = {value:.4f}")
 
-    _, ready_ns = worst({name: r["ready_ns"] for name, r in results.items()}, "max")
-    _, gain = worst({name: r["gain_db"] for name, r in results.items()}, "min")
-    _, error = worst({name: r["gain_error_db"] for name, r in results.items()}, "max")
-    print(f"ready_ns = {ready_ns:.2f}")
-    print(f"gain_db = {gain:.3f}")
-    print(f"gain_error_db = {error:.3f}")
+    summary, unsettled = summarise(results)
+    for figure, value in summary.items():
+        print(f"{figure} = {value:.3f}")
+    if unsettled:
+        print(f"wake: gain still moving at the end of {', '.join(unsettled)}; no settled value", file=sys.stderr)
+        return 1
     return 0
 
 

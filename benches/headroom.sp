@@ -1,0 +1,50 @@
+* DITAN DC headroom, smallest Vds - Vdsat of the signal path and the gate generators
+vsrc src 0 dc 0
+rsrc src ext 50
+.include benches/include/pin.spice
+.include benches/include/awake.spice
+
+.control
+set num_threads=1
+op
+
+* SIGNAL PATH
+let cg_n = abs(@m.xdut.xcore.xcgn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcgn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cg_p = abs(@m.xdut.xcore.xcgp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcgp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cs_n = abs(@m.xdut.xcore.xcsn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cs_p = abs(@m.xdut.xcore.xcsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcsp.msky130_fd_pr__pfet_01v8[vdsat])
+let follower_p = abs(@m.xdut.xbuf_p.xfollow.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf_p.xfollow.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let follower_n = abs(@m.xdut.xbuf_n.xfollow.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf_n.xfollow.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let tail_p = abs(@m.xdut.xbuf_p.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf_p.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_n = abs(@m.xdut.xbuf_n.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf_n.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+
+* GATE GENERATORS
+let cg_sink = abs(@m.xdut.xbias.xmn_cgsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmn_cgsink.msky130_fd_pr__nfet_01v8[vdsat])
+let csn_source = abs(@m.xdut.xbias.xmp_csnsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_csnsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let csp_sink = abs(@m.xdut.xbias.xmn_cspsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmn_cspsink.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_source = abs(@m.xdut.xbias.xmp_tailsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_tailsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sf_source = abs(@m.xdut.xbias.xmp_sfsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_sfsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+
+foreach name cg_n cg_p cs_n cs_p follower_p follower_n tail_p tail_n cg_sink csn_source csp_sink tail_source sf_source
+  let margin_mv = $name * 1000
+  echo "headroom_{$name}_mv = $&margin_mv"
+end
+let margins = vector(13)
+let margins[0] = cg_n
+let margins[1] = cg_p
+let margins[2] = cs_n
+let margins[3] = cs_p
+let margins[4] = follower_p
+let margins[5] = follower_n
+let margins[6] = tail_p
+let margins[7] = tail_n
+let margins[8] = cg_sink
+let margins[9] = csn_source
+let margins[10] = csp_sink
+let margins[11] = tail_source
+let margins[12] = sf_source
+let headroom_min_mv = vecmin(margins) * 1000
+echo "headroom_min_mv = $&headroom_min_mv"
+rusage time
+.endc
+.end

@@ -1,0 +1,94 @@
+DITAN plan review
+=================
+
+The plan was reviewed on paper before design work, by readers who had only the specification and the plan. A second reading later added two cases. Each fault below was fixed in the plan or the design, and no limit was eased. The last column names the bench or run that covers the case, and says when that run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Asleep at ff_hot with the clock running, always-clocked flops and a leaking CS pMOS reach 4.4 to 6.5 uA against 5 uA.
+     - serious
+     - One clock gate ahead of every flop, all flops cleared while en is low, a series sleep switch in each CS load branch.
+     - ``sleep`` bench at every corner, both supplies, clock running. Exists.
+   * - 2
+     - A counter that is not cleared while asleep gives an early ready, with no start or fast pulse, on every wake after the first.
+     - serious
+     - The counter and synchroniser are cleared asynchronously while en or rst_n is low.
+     - Second wake in the ``wake`` bench (exists). The sequencer's self-checking bench does not exist yet.
+   * - 3
+     - Small-signal benches that contain the sequencer solve an undefined operating point.
+     - serious
+     - Small-signal benches run ``ditan_analog`` with each control net held at its rail through 1 kohm.
+     - Bench structure, and the ``gain_asleep`` bench with its own row ``sleep_gain`` (gain with bias_en held low must stay under -20 dB). Exists.
+   * - 4
+     - A start-up that never turns off moves the reference by 18% and still passes rows measured against the circuit's own final value.
+     - serious
+     - The start-up is its own leaf; settle time is measured against the same bias without its start-up, solved from a nodeset.
+     - ``startup`` bench at every corner. Exists.
+   * - 5
+     - At ss_cold with the 1 nF at 0 V, X recovers about 0.4 us after the bias, so ready comes with the CG gain 30% low.
+     - serious
+     - bias_en follows en at once, the CG nMOS gate stays high asleep, fast-charge switches on every coupling capacitor.
+     - ``wake`` bench with the 1 nF at 0 V and at vdd, at every corner. Exists.
+   * - 6
+     - The CG gates do not fit between the rails at ss, -40 C and 1.62 V.
+     - serious
+     - CG nMOS in an isolated p-well tied to X, pMOS well tied to X, wide CG devices, a vb_cgp sink that works down to 0.1 V.
+     - ``headroom`` bench at every corner (stretch row). Exists.
+   * - 7
+     - The CS to CG gain ratio is not set by like parts: body effect, gate divider and source impedance give 1.7 dB of imbalance before mismatch.
+     - serious
+     - Bodies tied to X, coupling MIMs at least ten times the CS gate capacitance, CS replicas with matched Vds, ratio set at tt from a bench.
+     - ``balance`` bench, 30 mismatch samples at every corner. Exists.
+   * - 8
+     - Gain about 4 dB below the budget once ro and a follower with its body at vss are counted.
+     - serious
+     - Followers with their bodies tied to their sources, core gain recounted with ro.
+     - ``gain`` bench at every corner and the function rows of the ``wake`` bench. Exist.
+   * - 9
+     - NF of 4.7 to 5.1 dB at ss_hot once 378 K, the followers, the real capacitance at X and flicker noise are counted.
+     - serious
+     - CS devices chosen from ``.noise`` at 100 MHz, a budget at 378 K.
+     - ``noise`` bench at every corner. Exists.
+   * - 10
+     - A wake deck of 900 transistors over 2 us takes about 7.5 CPU-minutes a corner, so CI reaches 30 to 55 minutes.
+     - serious
+     - The wake deck ends shortly after ready, CPU time is reported for each bench.
+     - The CI run's own timing in the README. Exists.
+   * - 11
+     - The logic raised ready at 20 counted cycles against 18 in the budget.
+     - minor
+     - Ready at 18 counted cycles after the synchroniser.
+     - ``wake`` bench (ready_ns). Exists.
+   * - 12
+     - S11 near -10 dB rather than -12 dB with about 2 pF at X.
+     - minor
+     - Budget restated, CG gm may be split toward the nMOS.
+     - ``match`` bench at every corner. Exists.
+   * - 13
+     - A standard-Vt transmission gate at 1.62 V stops about 0.1 V short near mid-rail.
+     - minor
+     - Fast-charge switches sized to pass mid-rail at 1.62 V (LVT devices in the core).
+     - ``wake`` bench at ss_cold. Exists.
+   * - 14
+     - About 37 pF of MIM does not fit 0.03 mm2.
+     - minor
+     - Area budget restated at 0.05 mm2.
+     - The core layout, which does not exist yet.
+   * - 15
+     - A low pulse on en shorter than a clock cycle, or of two cycles, leaves the count at 18, so ready rises again at once with the bias still off.
+     - serious
+     - The synchroniser, the counter and every output flop are cleared asynchronously while en or rst_n is low, and the clock gate follows en.
+     - The sequencer's self-checking bench, with en-low gaps shorter than one cycle and of two cycles. Does not exist yet.
+   * - 16
+     - At ss, -40 C, 1.62 V with low resistors the constant-gm current rises about 1.35 times, and the CG gate generators run out of room.
+     - serious
+     - The CG pair is budgeted at that crossing, and headroom, gain and balance are run there before the core is drawn.
+     - The crossings run before the corners close. Does not exist yet.

@@ -1,0 +1,71 @@
+import math
+
+import numpy as np
+import pytest
+
+import wake
+from measure import MeasureError
+
+SUPPLY = 1.8
+
+
+def wake_record(ready_delay, gain_at_ready, gain_final, settle_tau=20e-9, en_at=100e-9, stop=1700e-9):
+    """A wake whose gain moves from gain_at_ready toward gain_final after ready."""
+    time = np.arange(0, stop, 25e-12)
+    en = np.where(time > en_at, SUPPLY, 0.0)
+    t_ready = en_at + ready_delay
+    ready = np.where(time > t_ready, SUPPLY, 0.0)
+    pin = 0.005 * np.sin(2 * math.pi * 500e6 * time)
+    after = np.clip(time - t_ready, 0, None)
+    gain_db = gain_final + (gain_at_ready - gain_final) * np.exp(-after / settle_tau)
+    differential = pin * 10 ** (gain_db / 20)
+    return {
+        "time": time,
+        "v(en)": en,
+        "v(ready)": ready,
+        "v(rf_in)": 0.95 + pin,
+        "v(out_p)": 0.7 + differential / 2,
+        "v(out_n)": 0.7 - differential / 2,
+    }
+
+
+def test_known_wake():
+    waves = wake_record(800e-9, 14.0, 15.0, settle_tau=1e-12)
+    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+    assert result["ready_ns"] == pytest.approx(800.0, abs=0.1)
+    assert result["gain_db"] == pytest.approx(15.0, abs=0.05)
+    assert result["gain_error_db"] < 0.05
+    assert result["drift_db"] < 0.01
+
+
+def test_gain_step_at_ready_is_seen():
+    waves = wake_record(800e-9, 13.0, 15.0, settle_tau=8e-9)
+    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+    assert 0.3 < result["gain_error_db"] < 2.0
+
+
+def test_slow_wake_is_not_settled():
+    waves = wake_record(800e-9, 13.0, 15.0, settle_tau=600e-9)
+    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+    summary, unsettled = wake.summarise({"slow": result})
+    assert unsettled == ["slow"]
+    assert "gain_error_db" not in summary
+
+
+def test_ready_before_en_is_not_taken():
+    waves = wake_record(800e-9, 15.0, 15.0)
+    waves["v(ready)"] = np.full_like(waves["time"], SUPPLY)
+    with pytest.raises(MeasureError):
+        wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_summary_takes_the_worst_wake_in_either_order(order):
+    results = {
+        "a": {"ready_ns": 790.0, "gain_db": 15.0, "gain_error_db": 0.2, "drift_db": 0.0},
+        "b": {"ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6, "drift_db": 0.0},
+    }
+    ordered = {name: results[name] for name in order}
+    summary, unsettled = wake.summarise(ordered)
+    assert unsettled == []
+    assert summary == {"ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6}

@@ -1,0 +1,33 @@
+# DITAN design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from `signoff sim` runs of the scratch or project benches named beside them, on the schematic.
+
+## Core
+
+- **NF of 4.7 dB at 100 MHz.** The nfet_01v8 CS device at L 0.15 um has a flicker corner near 100 MHz (0.95 of F - 1 at 100 MHz in a core-only `.noise` run at tt). The CS nMOS became nfet_01v8_lvt 150/0.25, which shows no flicker at 100 MHz in the kit models.
+- **CS side gain of 2.3 against 3.5.** At L 0.15 the CS devices' gds (1.4 mS nMOS, 2.7 mS pMOS) was a third of the load conductance. Both CS devices moved to L 0.25.
+- **CG side gain of 2.7 at 350 ohm.** The CG nMOS output conductance at L 0.15 was too high. It moved to L 0.25.
+- **Input conductance stuck at 18.1 mS with R_CG 430 ohm.** More current for gm pushed both CG devices into triode. R_CG went back to 360 ohm.
+- **CG pMOS at W 120 had 0.10 V of headroom and gm/Id of 5.6.** Its Vdsat is 0.31 V at L 0.35. It was widened.
+- **Balance and the noise null want different CS currents.** At 2.5 times the CG current the CG noise cancelled but the CS side was 1.2 to 1.3 dB stronger. The CS current was set for gain balance (2.1 times), because the noise cost of a small cancellation error grows with its square while the imbalance grows linearly.
+- **CG headroom at ss_hot.** With the first sizes, constant gm pushed 1.25 mA through 423 ohm per load at 1.62 V, leaving 46 mV of Vds - Vdsat, S11 of -8.5 dB and 1.9 dB of imbalance. Hot, not fast, limits R_CG.
+
+## Buffer
+
+- **Tail out of saturation at ss_hot.** The first tail (nfet_01v8 40/0.5) needs a Vdsat of about 0.33 V at 2 mA and kept 5 mV of margin with the follower gate at 1.4 V. The tail became 80/0.5 and the follower gate level 1.45 V, for 0.17 V of margin.
+- **Follower gain of 0.81 at ff_hot and 860 MHz.** At L 0.15 the follower's gm/gds is about 14. L 0.18 and W 100 halve gds.
+- **Follower noise over its share.** The kit's follower channel noise is 1.6 to 3 times the long-channel value, and feeding the gate through capacitors raises the output noise further (67 ohm equivalent with a stiff gate, 126 ohm through 0.9 pF). The summing MIMs went from 0.45 pF to 1 pF, which brought the buffer to 115 ohm at tt. The buffer pair still adds about 0.38 to F - 1 at tt and 0.6 at the hot corners, against a share of 0.15.
+
+## Bias and start-up
+
+- **Follower and tail generators starved (24 uA of 50 uA).** Stacking the follower replica on the tail replica needs about 1.8 V. They became separate branches.
+- **pMOS mirrors short of headroom.** pfet_01v8 at L 1 has a threshold near 1 V, so the mirrors needed 1.17 V at 45 uA. They became pfet_01v8_lvt.
+- **Bias sleep current of 0.87 uA at ff_hot.** The LVT mirror pMOS leak about 0.1 uA each at Vsg = 0, and the CG sink gate floated up to 0.23 V. The mirror sources now sit on a rail switched by a standard-Vt pMOS, and the sink gate is pulled down asleep (0.099 uA).
+- **CS pMOS replica current collapsed at ss_cold (0.38 mA in the core).** A MOS level shift of about 0.65 V between replica drain and gate pushed the replica's sink into triode. A resistor level shift of 0.4 V replaced it on both CS replicas.
+
+## Benches
+
+- **`<` in a control block.** ngspice reads `<` in a `let` line as an input redirect, so a comparison silently became a file name and the power bench printed nothing. Comparisons use `lt` and `gt`.
+- **Resistor temperature in `.noise`.** A source resistor given `temp=16.85` did not give the 290 K noise figure of a known divider (2.89 dB against 3.09 dB). The noise bench instead recomputes the source's noise at 290 K from the voltage gain that `.noise` reports, which gives the divider's 3.62 dB at 105 C exactly.
+- **S-parameter run with one port.** ngspice's `.sp` needs two ports, so S11 is taken from `.ac` as 2 v(ext) - 1 behind a 1 V source and 50 ohm.
+- **Balun sign in the stability bench.** The first balun drew its primary current with the wrong sign, so port 2 saw a negative resistance and mu read 0.24. With the sign corrected mu is 1.67 at tt.
