@@ -50,14 +50,14 @@ xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=40
 * While fast is high each CS gate is held by a local replica of its own bias instead of by its
 * bias line. X still moves by up to 1 V at that time, and the coupling MIMs would push that
 * charge into vb_csn and vb_csp, which then take microseconds to recover. Each replica is a
-* twentieth of one CS device as a diode, fed by a twentieth of the other CS device from the
-* other line, because both devices carry the same current.
-xcopypn copy_csp vb_csn copy_pn_source vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=8.08 ps=8.08 $ CS nMOS / 20
-xcopypsw copy_pn_source fast vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ about 10 mV at 125 uA
-xcopypd copy_csp copy_csp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ CS pMOS / 20
-xcopynp copy_csn vb_csp copy_np_source vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ CS pMOS / 20
-xcopynsw copy_np_source fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74 $ about 10 mV at 125 uA
-xcopynd copy_csn copy_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=8.08 ps=8.08 $ CS nMOS / 20
+* tenth of one CS device as a diode, fed by a tenth of the other CS device from the other
+* line, because both CS devices carry the same current.
+xcopypn copy_csp vb_csn copy_pn_source vss sky130_fd_pr__nfet_01v8_lvt w=16.5 l=0.25 nf=1 ad=4.785 as=4.785 pd=17.08 ps=17.08 $ CS nMOS / 10, plus 10 percent for its lower Vds
+xcopypsw copy_pn_source fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32 $ about 10 mV at 250 uA
+xcopypd copy_csp copy_csp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ CS pMOS / 10
+xcopynp copy_csn vb_csp copy_np_source vdd sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=4 ad=12.76 as=12.76 pd=46.32 ps=46.32 $ CS pMOS / 10, plus 10 percent for its lower Vds
+xcopynsw copy_np_source fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48 $ about 10 mV at 250 uA
+xcopynd copy_csn copy_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58 $ CS nMOS / 10
 
 * LVT transmission gates, because a standard-Vt pair stalls near mid-rail at 1.62 V.
 xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58

@@ -47,7 +47,7 @@ def main():
         gains.append(20 * math.log10(output / source_amplitude(level)))
     point = compression_point(levels, gains)
     lowest = min(range(len(levels)), key=levels.__getitem__)
-    print(f"small_signal_gain_db = {gains[lowest]:.2f}")
+    print(f"gain_from_source_db = {gains[lowest]:.2f}")
     print(f"ip1db_dbm = {point:.2f}")
     return 0
 
