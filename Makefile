@@ -22,7 +22,7 @@ $(SEQUENCER)/ditan_sequencer.json: rtl/ditan_sequencer.sv scripts/synth_sequence
 	yosys -q -l $(SEQUENCER)/synth.log scripts/synth_sequencer.ys
 
 $(SEQUENCER)/ditan_sequencer.spice: $(SEQUENCER)/ditan_sequencer.json scripts/map_netlist.py
-	$(PYTHON) scripts/map_netlist.py $< $(CELL_SPICE) $@ --top ditan_sequencer --include $(CELL_SPICE)
+	$(PYTHON) scripts/map_netlist.py $< $(CELL_SPICE) $@ --top ditan_sequencer --include $(CELL_SPICE) --port-buffer sky130_fd_sc_hd__buf_4
 
 # BENCHES
 wake: sequencer

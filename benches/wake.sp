@@ -22,13 +22,13 @@ save en ready rf_in out_p out_n
 set wr_singlescale
 set wr_vecnames
 
-tran 20p 3700n 0 500p
+tran 20p 3700n 0 200p
 wrdata wake_x0.txt v(en) v(ready) v(rf_in) v(out_p) v(out_n)
 rusage time
 
 alterparam x_case=1
 reset
-tran 20p 1700n 0 500p
+tran 20p 1700n 0 200p
 wrdata wake_xvdd.txt v(en) v(ready) v(rf_in) v(out_p) v(out_n)
 rusage time
 .endc

@@ -56,13 +56,24 @@ def net_names(module):
     return names
 
 
-def map_module(netlist, top, pin_orders, wire_loads=True):
+def map_module(netlist, top, pin_orders, wire_loads=True, port_buffer=None):
     try:
         module = netlist["modules"][top]
     except KeyError as missing:
         raise MappingError(f"module {top} is not in the netlist") from missing
 
     names = net_names(module)
+
+    # PORT BUFFERS
+    # Each output gets its own buffer, so a load outside the macro never disturbs a net that the logic reads.
+    buffered = []
+    if port_buffer:
+        if port_buffer not in pin_orders:
+            raise MappingError(f"port buffer {port_buffer} is not in the SPICE library")
+        for port, info in module["ports"].items():
+            if info["direction"] == "output":
+                names[info["bits"][0]] = f"{port}_core"
+                buffered.append(port)
     pin_count = {}
     instances = []
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
@@ -92,6 +103,12 @@ def map_module(netlist, top, pin_orders, wire_loads=True):
             raise MappingError(f"{cell_name} ({kind}) has pins {sorted(extra)} that the SPICE library lacks")
         instances.append(f"x{index} {' '.join(nodes)} {kind}")
 
+    for port in buffered:
+        pins = {"A": f"{port}_core", "X": port}
+        pin_count[f"{port}_core"] = pin_count.get(f"{port}_core", 0) + 1
+        nodes = [SUPPLY_PINS.get(pin) or pins[pin] for pin in pin_orders[port_buffer]]
+        instances.append(f"xbuf_{port} {' '.join(nodes)} {port_buffer}")
+
     ports = ["vccd", "vss"] + list(module["ports"])
     out = [f".subckt {top} {' '.join(ports)}"]
     out += instances
@@ -111,6 +128,7 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--top", required=True)
     parser.add_argument("--include", help="library file that the output includes")
+    parser.add_argument("--port-buffer", help="cell that buffers every output port, with pins A and X")
     args = parser.parse_args(argv)
 
     try:
@@ -118,7 +136,7 @@ def main(argv=None):
             netlist = json.load(handle)
         with open(args.cell_spice) as handle:
             pin_orders = read_pin_orders(handle.read())
-        body = map_module(netlist, args.top, pin_orders)
+        body = map_module(netlist, args.top, pin_orders, port_buffer=args.port_buffer)
     except (OSError, ValueError, MappingError) as error:
         print(f"map_netlist: {error}", file=sys.stderr)
         return 1

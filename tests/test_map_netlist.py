@@ -56,3 +56,19 @@ def test_constant_input_fails():
 def test_missing_top_fails():
     with pytest.raises(MappingError):
         map_netlist.map_module(netlist({}), "other", {})
+
+
+def test_port_buffer_separates_an_output_that_the_logic_reads():
+    library = LIBRARY + ".subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X\n.ends\n"
+    cells = {
+        "u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [3]}},
+        "u2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [3], "Y": [4]}},
+    }
+    text = map_netlist.map_module(
+        netlist(cells), "top", map_netlist.read_pin_orders(library), wire_loads=False,
+        port_buffer="sky130_fd_sc_hd__buf_4",
+    )
+    lines = text.splitlines()
+    assert "x0 a vss vss vccd vccd y_core sky130_fd_sc_hd__inv_1" in lines
+    assert "x1 y_core vss vss vccd vccd mid sky130_fd_sc_hd__inv_1" in lines
+    assert "xbuf_y y_core vss vss vccd vccd y sky130_fd_sc_hd__buf_4" in lines

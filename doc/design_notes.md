@@ -31,3 +31,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Resistor temperature in `.noise`.** A source resistor given `temp=16.85` did not give the 290 K noise figure of a known divider (2.89 dB against 3.09 dB). The noise bench instead recomputes the source's noise at 290 K from the voltage gain that `.noise` reports, which gives the divider's 3.62 dB at 105 C exactly.
 - **S-parameter run with one port.** ngspice's `.sp` needs two ports, so S11 is taken from `.ac` as 2 v(ext) - 1 behind a 1 V source and 50 ohm.
 - **Balun sign in the stability bench.** The first balun drew its primary current with the wrong sign, so port 2 saw a negative resistance and mu read 0.24. With the sign corrected mu is 1.67 at tt.
+
+## Whole circuit
+
+- **CS gate bias lines dragged at wake.** With the 1 nF starting at 0 V, X rises about 0.95 V during the wake, and the fast-charge gates passed the charge of the CS coupling capacitors (9.6 pF and 4 pF) into vb_csp and vb_csn. vb_csp reached 1.07 V against 0.72 V, and the gain at ready was 13.6 dB against 15.4 dB settled (`wake` bench at tt). The core now holds each CS gate during fast at a local copy of its own level (a one-tenth replica pair, switched by fast), so the bias lines see only the gate resistors. The gain error at ready is 0.06 dB at tt.
+- **Wake bench compared against an unsettled gain.** The first wake bench took the settled gain 490 ns after ready, where the gain was still rising 0.3 dB in 200 ns, and so passed a 1.8 dB error as 0.6 dB. The settled gain is now taken twice, 200 ns apart, and a wake whose gain still moves by more than 0.05 dB has no settled value and fails the bench.
+- **Sequencer miscounted at ff_hot in the whole-circuit transient.** With a 0.5 ns step limit the counter's next state raced the gated clock, so start and fast ended after half their cycles and ready came 480 ns after en. A step limit of 0.3 ns or less gives the right sequence; the wake and power benches use 0.2 ns.
+- **Outputs of the sequencer read by its own logic.** Synthesis used the bias_en port net as the flops' reset and the clock-gate input, so the analog load on bias_en (sleep-switch gates and the bias's enable kicks) sat on an internal net of the logic. Every output now has its own sky130_fd_sc_hd__buf_4, added when the netlist is mapped to SPICE.
+- **RTL outputs unknown in simulation until the first wake.** The flops' asynchronous clear only acts on an edge in RTL simulation, and en held low from time zero gives none, so the count stayed unknown in an Icarus run. Every output is now gated with bias_en as well, so it is defined while asleep and drops with en at once.
