@@ -37,58 +37,25 @@ ren_toggle en_toggle_drive en_toggle 1k
 ren_toggle_b en_toggle_b_drive en_toggle_b 1k
 rstart_toggle 0 start_toggle 1k
 
-.csparam vdd_level={vdd}
 .save @m.xref.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 .save @m.xramp.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 .save @m.xwake.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 .save @m.xtoggle.xmn_diode.msky130_fd_pr__nfet_01v8[id]
-.save vdd_ramp vdd_ramp#branch vdd_wake#branch vdd_toggle#branch
+.save vdd_ramp en_wake en_toggle
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.2n 1500n
 let i_ref = @m.xref.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 let i_ramp = @m.xramp.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 let i_wake = @m.xwake.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 let i_toggle = @m.xtoggle.xmn_diode.msky130_fd_pr__nfet_01v8[id]
-let error_ramp = abs(i_ramp / i_ref - 1)
-let error_wake = abs(i_wake / i_ref - 1)
-let error_toggle = abs(i_toggle / i_ref - 1)
-
-* TRIGGERS
-let v95 = 0.95 * vdd_level
-meas tran t_ramp when v(vdd_ramp)=$&v95 rise=1
-let t_wake = 100.5e-9
-let t_toggle = 700.5e-9
-
-* LAST ENTRY INTO THE 5% BAND
-meas tran entry_ramp when error_ramp=0.05 fall=last
-meas tran entry_wake when error_wake=0.05 fall=last
-meas tran entry_toggle when error_toggle=0.05 fall=last
-meas tran end_error_ramp find error_ramp at=1500n
-meas tran end_error_wake find error_wake at=1500n
-meas tran end_error_toggle find error_toggle at=1500n
-meas tran ref_ua_ramp find i_ramp at=1500n
-meas tran ref_ua_wake find i_wake at=1500n
-meas tran ref_ua_toggle find i_toggle at=1500n
-meas tran ref_ua_alone find i_ref at=1500n
-
-let settle_ramp_ns = (entry_ramp - t_ramp) * 1e9
-let settle_wake_ns = (entry_wake - t_wake) * 1e9
-let settle_toggle_ns = (entry_toggle - t_toggle) * 1e9
-let settle_ns = max(settle_ramp_ns, max(settle_wake_ns, settle_toggle_ns))
-let ref_ua = min(ref_ua_ramp, min(ref_ua_wake, ref_ua_toggle)) * 1e6
-let end_error = max(end_error_ramp, max(end_error_wake, end_error_toggle))
-echo "settle_ramp_ns = $&settle_ramp_ns"
-echo "settle_wake_ns = $&settle_wake_ns"
-echo "settle_toggle_ns = $&settle_toggle_ns"
-* A copy that ends outside the band has not settled, whatever its last crossing says.
-if end_error lt 0.05
-  echo "settle_ns = $&settle_ns"
-else
-  echo "startup: a copy ends outside the 5% band"
-end
-echo "ref_ua = $&ref_ua"
+let v_ramp = v(vdd_ramp)
+let v_wake = v(en_wake)
+let v_toggle = v(en_toggle)
+wrdata startup.txt i_ref i_ramp i_wake i_toggle v_ramp v_wake v_toggle
 rusage time
 .endc
 .end

@@ -90,3 +90,24 @@ def worst(values, pick):
     chooser = max if pick == "max" else min
     name = chooser(values, key=values.get)
     return name, values[name]
+
+
+# SETTLING
+
+def settle_time(time, value, reference, band, trigger):
+    """Time from trigger to the last entry of value into reference +/- band (relative).
+
+    Fails if the value ends outside the band, so a stuck or drifting value never reads as settled.
+    """
+    if np.any(reference <= 0):
+        raise MeasureError("the reference current is not positive")
+    error = np.abs(value / reference - 1)
+    if error[-1] > band:
+        raise MeasureError(f"ends {error[-1]:.3g} away from the reference, outside the {band:g} band")
+    outside = np.nonzero((error > band) & (time >= trigger))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t0 + (e0 - band) * (t1 - t0) / (e0 - e1) - trigger)

@@ -1,0 +1,9 @@
+.control
+set num_threads=1
+save ext
+ac lin 200 50e6 860e6
+let s11_db = db(2 * v(ext) - 1)
+meas ac s11_max_db max s11_db
+meas ac s11_500m_db find s11_db at=500e6
+rusage time
+.endc

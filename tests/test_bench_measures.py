@@ -1,0 +1,71 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def run_case(name):
+    """Figures printed by ngspice for a known-answer deck that includes a bench's measure."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = os.path.join("tests", "cases", name)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def test_gain_of_a_known_differential_pair():
+    figures = run_case("gain_known.sp")
+    assert figures["gain_min_db"] == pytest.approx(12.041, abs=0.01)
+    assert figures["gain_max_db"] == pytest.approx(12.041, abs=0.01)
+
+
+def test_match_of_a_known_resistor():
+    assert run_case("match_known.sp")["s11_max_db"] == pytest.approx(-6.021, abs=0.01)
+
+
+def test_noise_figure_hot_shunt():
+    assert run_case("noise_known.sp")["nf_max_db"] == pytest.approx(3.625, abs=0.01)
+
+
+def test_noise_figure_half_shunt_noise():
+    assert run_case("noise_half.sp")["nf_max_db"] == pytest.approx(1.811, abs=0.01)
+
+
+def test_noise_figure_without_its_source_resistor_gives_no_figure():
+    assert "nf_max_db" not in run_case("noise_renamed.sp")
+
+
+@pytest.mark.parametrize("case, phase", [("balance_known.sp", 0.0), ("balance_swapped.sp", 180.0)])
+def test_imbalance_in_either_order(case, phase):
+    figures = run_case(case)
+    assert figures["imbalance_db"] == pytest.approx(6.021, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(phase, abs=0.1)
+
+
+def test_stability_of_a_matched_pad():
+    assert run_case("stability_known.sp")["mu_min"] == pytest.approx(3.98, abs=0.03)
+
+
+def test_power_from_both_supplies():
+    assert run_case("power_known.sp")["active_mw"] == pytest.approx(19.8, abs=0.01)
+
+
+def test_power_needs_ready_before_its_window():
+    assert "active_mw" not in run_case("power_not_ready.sp")
+
+
+def test_sleep_current_of_each_supply():
+    figures = run_case("sleep_known.sp")
+    assert figures["idd_ua"] == pytest.approx(3.0, abs=0.01)
+    assert figures["idd_vdd_ua"] == pytest.approx(1.0, abs=0.01)
+    assert figures["idd_vccd_ua"] == pytest.approx(2.0, abs=0.01)

@@ -25,11 +25,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Bias sleep current of 0.87 uA at ff_hot.** The LVT mirror pMOS leak about 0.1 uA each at Vsg = 0, and the CG sink gate floated up to 0.23 V. The mirror sources now sit on a rail switched by a standard-Vt pMOS, and the sink gate is pulled down asleep (0.099 uA).
 - **CS pMOS replica current collapsed at ss_cold (0.38 mA in the core).** A MOS level shift of about 0.65 V between replica drain and gate pushed the replica's sink into triode. A resistor level shift of 0.4 V replaced it on both CS replicas.
 
+- **Replicas sized for the first core.** With the second core the first bias gave 1.96 mA in the CG stack, 0.1 mA in the CS pMOS, 12.4 dB of gain and -1.8 dB of imbalance at tt. Every replica was re-ratioed to the second core's devices and current densities.
+- **A resistor-topped CG replica could not hold X near its best level.** Its drop grows with temperature, so vb_cgp fell to 0.06 V at ss, -40 C with low resistors. The replica's mid-node is now held by a divider, with a weak-inversion top source and bottom sink fed from one reference branch.
+- **CS nMOS current ratio swung from 3.2 to 4.4 over the corners.** A fixed level-shift current let the replica Vds move 0.2 V away from the core's, and DIBL followed. A drain-to-gate resistive divider replaced it.
+- **vb_sf ranged from 1.22 to 1.61 V over the corners.** Its offset was a current times a resistor, which rises with temperature. An nMOS diode replaced the resistor (1.44 to 1.52 V).
+- **CS to CG ratio of 3.0 left the imbalance negative at every corner** (-0.30 dB at tt, -0.98 dB at ss_cold with the real buffers). The bias sets about 2.8.
+
 ## Benches
 
 - **`<` in a control block.** ngspice reads `<` in a `let` line as an input redirect, so a comparison silently became a file name and the power bench printed nothing. Comparisons use `lt` and `gt`.
 - **Resistor temperature in `.noise`.** A source resistor given `temp=16.85` did not give the 290 K noise figure of a known divider (2.89 dB against 3.09 dB). The noise bench instead recomputes the source's noise at 290 K from the voltage gain that `.noise` reports, which gives the divider's 3.62 dB at 105 C exactly.
 - **S-parameter run with one port.** ngspice's `.sp` needs two ports, so S11 is taken from `.ac` as 2 v(ext) - 1 behind a 1 V source and 50 ohm.
+- **Singular operating point in the stability bench.** The balun's secondary had no DC path, so ngspice fell back to a transient operating point at every corner. A 1 Gohm from the secondary to ground gives it one.
 - **Balun sign in the stability bench.** The first balun drew its primary current with the wrong sign, so port 2 saw a negative resistance and mu read 0.24. With the sign corrected mu is 1.67 at tt.
 
 ## Whole circuit
