@@ -52,7 +52,7 @@ The project needs the `signoff` command, which is installed on the machine and t
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, maps it to the kit's cell subcircuits in `build/`, and runs the wake bench at tt |
-| `make test` | unit tests of the measurement and netlist scripts (pytest) |
+| `make test` | tests of the measures, the post-processing and the netlist mapper (pytest, with ngspice for the known-answer decks) |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, the CPU time of each bench, and `signoff/pending` |
 | `signoff sim signoff/ditan.toml BENCH --corner tt` | one bench at one corner, while designing |
 
@@ -96,7 +96,7 @@ This is about 16 CPU-minutes, against an aim of 30 minutes of wall time on 8 cor
 | `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, and the two levels `ditan_analog` and `ditan` |
 | `rtl/ditan_sequencer.sv` | the wake-up sequencer |
 | `scripts/` | the sequencer's synthesis script, the netlist mapper and the bench CPU-time report |
-| `benches/` | ngspice decks, one a row, and their Python post-processing in `benches/post/` |
+| `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, and Python post-processing in `benches/post/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the scripts |
+| `tests/` | unit tests of the scripts, and known-answer decks in `tests/cases/` that run each measure of `benches/measure/` on a circuit with a known figure |
 | `doc/` | the plan review table and the design notes |
