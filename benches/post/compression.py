@@ -2,9 +2,8 @@ import glob
 import math
 import os
 import re
-import sys
 
-from measure import MeasureError, read_waveforms, tone_amplitude
+from measure import MeasureError, read_waveforms, run, tone_amplitude
 
 TONE_HZ = 500e6
 WINDOW_PERIODS = 10
@@ -53,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"compression: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "compression")

@@ -1,10 +1,21 @@
 import math
+import sys
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def run(main, name):
+    """Run a post script's main; a measure that cannot be made exits non-zero, so the run fails."""
+    try:
+        status = main()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)
 
 
 # WAVEFORM FILES

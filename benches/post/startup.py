@@ -1,7 +1,6 @@
 import os
-import sys
 
-from measure import MeasureError, crossing, read_waveforms, settle_time, worst
+from measure import MeasureError, crossing, read_waveforms, run, settle_time, worst
 
 BAND = 0.05
 
@@ -39,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "startup")

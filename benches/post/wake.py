@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure import MeasureError, crossing, gain_db, read_waveforms, worst
+from measure import MeasureError, crossing, gain_db, read_waveforms, run, worst
 
 TONE_HZ = 500e6
 WINDOW_PERIODS = 10
@@ -76,8 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "wake")

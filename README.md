@@ -23,7 +23,7 @@ The amplifier uses complementary noise cancelling. An nMOS common-gate (CG) devi
 
 ## Results
 
-Every figure below is from one run of `make check` (which runs `signoff run signoff/ditan.toml`) on 2026-12-23, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The worst corner is given, with the typical value beside it.
+Every figure below is from one run of `.ci/run` (which runs `make check` and so `signoff run signoff/ditan.toml`) on a clean clone of commit 08a56c5 on 2026-12-23, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The worst corner is given, with the typical value beside it.
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
@@ -34,14 +34,14 @@ Every figure below is from one run of `make check` (which runs `signoff run sign
 | Active power | <= 22 mW | | 18.41 mW | met |
 | Sleep current, both supplies, clock running | <= 5 uA | 0.59 uA (ff_hot) | 0.17 uA | met |
 | Input 1 dB compression at 500 MHz (stretch) | >= -12 dBm | | -4.65 dBm | met |
-| Bias start-up settling | <= 500 ns | 46.4 ns (ss_cold) | 22.2 ns | met |
+| Bias start-up settling | <= 500 ns | 45.9 ns (ss_cold) | 21.7 ns | met |
 | Reference current after start-up | >= 10 uA | 35.1 uA (ss_cold) | 57.0 uA | met |
 | Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.41 (ss_hot) | 1.57 | met |
 | Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 14.25 dB (ss_cold) | 15.53 dB | met |
 | en rising to ready rising | <= 1000 ns | 801.7 ns (ss_cold) | 800.9 ns | met |
 | Gain at ready against its settled value | <= 1 dB | 0.40 dB (ss_cold) | 0.07 dB | met |
 | Gain with bias_en held low (own row) | <= -20 dB | | -40.6 dB | met |
-| Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 40.9 mV (ss_hot) | 211.6 mV | missed, stretch |
+| Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 39.4 mV (ss_hot) | 93.9 mV | missed, stretch |
 
 The model, the sequencer's testbench, reset test and flow, the core layout and the planted faults are not built yet, so their rows are not measured. `signoff/pending` lists each of them and each missed row with its best figure, and `make check` prints that list after the sign-off run.
 
@@ -60,20 +60,20 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 
 ## CI time
 
-`make check` took 232 s of wall time for the sign-off run on 8 cores (4 min 50 s for the whole of `make check`). The ngspice analysis CPU time of each bench, summed over its runs, from the same run:
+That `.ci/run` took 258 s of wall time on 8 cores, and 18.3 CPU-minutes in all (user time of every process, synthesis and tests included). The ngspice analysis CPU time of each bench, summed over its runs, from the same run:
 
 | Bench | Runs | CPU s | At one corner |
 |---|---|---|---|
-| wake | 4 | 790.8 | about 200 s |
-| sleep | 4 | 62.7 | about 16 s |
-| power | 1 | 47.2 | 47 s (tt only) |
-| startup | 4 | 31.3 | about 8 s |
-| compression | 1 | 19.5 | 20 s (tt only) |
-| balance | 120 | 1.0 | under 1 s |
-| gain, match, noise, stability, headroom, gain_asleep | 21 | 0.4 | under 1 s |
-| all | 155 | 952.8 | |
+| wake | 4 | 898.5 | about 225 s |
+| sleep | 4 | 55.4 | about 14 s |
+| power | 1 | 50.0 | 50 s (tt only) |
+| startup | 4 | 29.6 | about 7 s |
+| compression | 1 | 16.5 | 17 s (tt only) |
+| balance | 120 | 0.8 | under 1 s |
+| gain, match, noise, stability, headroom, gain_asleep | 21 | 0.3 | under 1 s |
+| all | 155 | 1051.2 | |
 
-This is about 16 CPU-minutes, against an aim of 30 minutes of wall time on 8 cores, and 3.3 CPU-minutes for the wake deck at one corner against 4. The CPU time leaves out ngspice's netlist parsing, about 1 to 2 s a run.
+The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the wake deck at one corner. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run.
 
 ## Ports
 
