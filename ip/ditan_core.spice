@@ -7,9 +7,9 @@ xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=
 
 * CG LOADS
 xrcgn1 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ unit of 720 ohm, two give R_CG 360 ohm
-xrcgn2 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcgp1 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcgp2 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+xrcgn2 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ second unit of R_CG
+xrcgp1 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ same units as the nMOS side, so both loads match
+xrcgp2 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ second unit of R_CG
 
 * CG SLEEP SWITCH
 * The CG pair leaks about 1.4 uA at ff_hot when asleep with vb_cgn at vdd, so the pMOS load is opened at its rail end.
@@ -17,7 +17,7 @@ xsleepcg rail_cgp bias_en vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=
 
 * CG GATE DECOUPLING
 xcdcgn vb_cgn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, holds the gate against Cgs from rf_in
-xcdcgp vb_cgp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+xcdcgp vb_cgp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, as on vb_cgn
 
 * CS PAIR
 xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.25 nf=10 ad=43.5 as=43.5 pd=155.8 ps=155.8 $ LVT because nfet_01v8 flicker noise doubles F - 1 at 100 MHz
@@ -44,7 +44,7 @@ xsleepp rail_csp bias_en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.
 xccsn rf_in gate_csn sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, over ten times the gate load with Miller
 xccsp rf_in gate_csp sky130_fd_pr__cap_mim_m3_1 w=60 l=80 $ 9.6 pF against 0.57 pF of gate
 xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, tau over 100 ns with the MIM
-xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, tau near 380 ns with the 9.6 pF MIM
 
 * FAST CHARGE
 * While fast is high each CS gate is held by a local replica of its own bias instead of by its
@@ -60,10 +60,10 @@ xcopynsw copy_np_source fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 
 xcopynd copy_csn copy_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58 $ CS nMOS / 10
 
 * LVT transmission gates, because a standard-Vt pair stalls near mid-rail at 1.62 V.
-xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
 
 * WIRE LOADS
 cw_rf_in rf_in vss 20f $ wire estimate

@@ -45,11 +45,17 @@ def test_noise_figure_without_its_source_resistor_gives_no_figure():
     assert "nf_max_db" not in run_case("noise_renamed.sp")
 
 
-@pytest.mark.parametrize("case, phase", [("balance_known.sp", 0.0), ("balance_swapped.sp", 180.0)])
+@pytest.mark.parametrize(
+    "case, phase", [("balance_known.sp", 0.0), ("balance_swapped.sp", 0.0), ("balance_in_phase.sp", 180.0)]
+)
 def test_imbalance_in_either_order(case, phase):
     figures = run_case(case)
     assert figures["imbalance_db"] == pytest.approx(6.021, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(phase, abs=0.1)
+
+
+def test_no_imbalance_from_a_dead_amplifier():
+    assert "imbalance_db" not in run_case("balance_dead.sp")
 
 
 def test_stability_of_a_matched_pad():
@@ -62,6 +68,10 @@ def test_power_from_both_supplies():
 
 def test_power_needs_ready_before_its_window():
     assert "active_mw" not in run_case("power_not_ready.sp")
+
+
+def test_power_needs_an_awake_front_end():
+    assert "active_mw" not in run_case("power_asleep.sp")
 
 
 def test_sleep_current_of_each_supply():

@@ -2,18 +2,29 @@
 .csparam vccd_level={vccd}
 .control
 set num_threads=1
-save vdd#branch vccd#branch ready en
+save vdd#branch vccd#branch ready en rf_in
 tran 0.2n 1200n
 let vhalf = vccd_level / 2
 meas tran t_ready when v(ready)=$&vhalf rise=1
 meas tran i_vdd avg vdd#branch from=1000n to=1200n
 meas tran i_vccd avg vccd#branch from=1000n to=1200n
+meas tran x_level avg v(rf_in) from=1000n to=1200n
 let active_mw = -(i_vdd * vdd_level + i_vccd * vccd_level) * 1e3
-let ready_ok = t_ready lt 1000e-9
-if ready_ok
-  echo "active_mw = $&active_mw"
-else
+
+* A front end that never woke draws almost nothing and would pass, so X must sit inside the middle half of the supply.
+let x_share = x_level / vdd_level
+if t_ready gt 1000e-9
   echo "power: ready did not rise before the averaging window"
+else
+  if x_share lt 0.25
+    echo "power: X sits at $&x_level V, so the front end is not awake"
+  else
+    if x_share gt 0.75
+      echo "power: X sits at $&x_level V, so the front end is not awake"
+    else
+      echo "active_mw = $&active_mw"
+    end
+  end
 end
 rusage time
 .endc

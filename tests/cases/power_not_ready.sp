@@ -6,5 +6,6 @@ rload_vdd vdd 0 180
 rload_vccd vccd 0 1.8k
 vready ready 0 pwl(0 0 1100n 0 1101n {vccd})
 ven en 0 {vccd}
+vx rf_in 0 0.9
 .include benches/measure/power.spice
 .end
