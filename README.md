@@ -23,7 +23,7 @@ The amplifier uses complementary noise cancelling. An nMOS common-gate (CG) devi
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which runs `make check` and so `signoff run signoff/ditan.toml`) on a clean clone of commit 08a56c5 on 2026-12-23, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The worst corner is given, with the typical value beside it.
+Every figure below is from one run of `.ci/run` (which runs `make check` and so `signoff run signoff/ditan.toml`) on a clean clone of commit 8fe4e3f on 2026-12-23, with an empty HOME and the shared lock beside it, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The worst corner is given, with the typical value beside it.
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
@@ -60,20 +60,20 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 
 ## CI time
 
-That `.ci/run` took 258 s of wall time on 8 cores, and 18.3 CPU-minutes in all (user time of every process, synthesis and tests included). The ngspice analysis CPU time of each bench, summed over its runs, from the same run:
+That `.ci/run` took 290 s of wall time on 8 cores, and 21.2 CPU-minutes in all (user time of every process, synthesis and tests included). The ngspice analysis CPU time of each bench, summed over its runs, from the same run:
 
 | Bench | Runs | CPU s | At one corner |
 |---|---|---|---|
-| wake | 4 | 898.5 | about 225 s |
-| sleep | 4 | 55.4 | about 14 s |
-| power | 1 | 50.0 | 50 s (tt only) |
-| startup | 4 | 29.6 | about 7 s |
-| compression | 1 | 16.5 | 17 s (tt only) |
-| balance | 120 | 0.8 | under 1 s |
-| gain, match, noise, stability, headroom, gain_asleep | 21 | 0.3 | under 1 s |
-| all | 155 | 1051.2 | |
+| wake | 4 | 949.4 | about 240 s |
+| sleep | 4 | 94.4 | about 24 s |
+| power | 1 | 72.3 | 72 s (tt only) |
+| startup | 4 | 44.7 | about 11 s |
+| compression | 1 | 19.7 | 20 s (tt only) |
+| balance | 120 | 1.5 | under 1 s |
+| gain, match, noise, stability, headroom, gain_asleep | 21 | 0.4 | under 1 s |
+| all | 155 | 1182.6 | |
 
-The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the wake deck at one corner. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run.
+The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the wake deck at one corner. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. The same benches took about a third less time in an earlier run on an idle machine, so these figures depend on the load.
 
 ## Ports
 

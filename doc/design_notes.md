@@ -10,7 +10,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Input conductance stuck at 18.1 mS with R_CG 430 ohm.** More current for gm pushed both CG devices into triode. R_CG went back to 360 ohm.
 - **CG pMOS at W 120 had 0.10 V of headroom and gm/Id of 5.6.** Its Vdsat is 0.31 V at L 0.35. It was widened.
 - **Balance and the noise null want different CS currents.** At 2.5 times the CG current the CG noise cancelled but the CS side was 1.2 to 1.3 dB stronger. The CS current was set for gain balance (2.1 times), because the noise cost of a small cancellation error grows with its square while the imbalance grows linearly.
-- **CG headroom at ss_hot.** With the first sizes, constant gm pushed 1.25 mA through 423 ohm per load at 1.62 V, leaving 46 mV of Vds - Vdsat, S11 of -8.5 dB and 1.9 dB of imbalance. Hot, not fast, limits R_CG.
+- **CG headroom at ss_hot.** With the first sizes, constant gm pushed 1.25 mA through 423 ohm per load at 1.62 V, leaving 46 mV of Vds - Vdsat, S11 of -8.5 dB and 1.9 dB of imbalance. Hot, not fast, limits R_CG. The CG pair was widened toward weak inversion (nMOS 200/0.25, pMOS 300/0.35) with two thirds of the gm in the nMOS, so 0.84 mA gives 20 mS at tt, and the margin at ss_hot became 0.26 V in a core-only run.
+- **Core sleep current of 1.38 uA at ff_hot after the CG pair was widened.** Asleep the CG stack leaks roughly the geometric mean of its two devices' off currents, so the leak grew with width. A sleep switch at the rail end of the CG pMOS load brought it to 0.015 uA. As a result X no longer rests a threshold below vdd asleep, as first planned, but at vdd (1.80 V at tt), so every wake from sleep starts with X about 0.85 V high. The wake bench covers that case with the 1 nF starting at vdd.
 
 ## Buffer
 
