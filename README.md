@@ -73,7 +73,7 @@ That `.ci/run` took 290 s of wall time on 8 cores, and 21.2 CPU-minutes in all (
 | gain, match, noise, stability, headroom, gain_asleep | 21 | 0.4 | under 1 s |
 | all | 155 | 1182.6 | |
 
-The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the wake deck at one corner. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. The same benches took about a third less time in an earlier run on an idle machine, so these figures depend on the load.
+The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the wake deck at one corner. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. A clean-clone run of the same benches earlier the same day gave 1051 s in all, so these figures move with the load of the machine.
 
 ## Ports
 
