@@ -52,6 +52,16 @@ def test_slow_wake_is_not_settled():
     assert "gain_error_db" not in summary
 
 
+def test_ready_before_the_tone_has_no_gain():
+    waves = wake_record(800e-9, 15.0, 15.0)
+    gate = waves["time"] > 1000e-9
+    for name in ("v(rf_in)", "v(out_p)", "v(out_n)"):
+        dc = 0.95 if name == "v(rf_in)" else 0.7
+        waves[name] = dc + (waves[name] - dc) * gate
+    with pytest.raises(MeasureError):
+        wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+
+
 def test_ready_before_en_is_not_taken():
     waves = wake_record(800e-9, 15.0, 15.0)
     waves["v(ready)"] = np.full_like(waves["time"], SUPPLY)

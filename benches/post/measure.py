@@ -83,11 +83,12 @@ def tone_amplitude(time, value, frequency, start, periods, points_per_period=64)
     return float(math.hypot(in_phase, quadrature))
 
 
-def gain_db(waves, frequency, start, periods):
+def gain_db(waves, frequency, start, periods, min_source=0.0):
+    """Gain over the window; a window whose pin tone is under min_source has no tone to measure."""
     differential = waves["v(out_p)"] - waves["v(out_n)"]
     output = tone_amplitude(waves["time"], differential, frequency, start, periods)
     source = tone_amplitude(waves["time"], waves["v(rf_in)"], frequency, start, periods)
-    if source <= 0 or output <= 0:
+    if source <= min_source or output <= 0:
         raise MeasureError("no tone in the window")
     return 20 * math.log10(output / source)
 

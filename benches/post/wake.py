@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure import MeasureError, crossing, gain_db, read_waveforms, run, worst
+from measure import MeasureError, crossing, gain_db, read_waveforms, run, tone_amplitude, worst
 
 TONE_HZ = 500e6
 WINDOW_PERIODS = 10
@@ -28,9 +28,12 @@ def measure_wake(waves, en_after, settled_end, supply):
         raise MeasureError("ready never rises after en")
     if t_ready + WINDOW_S > settled_end - DRIFT_SPACING_S - WINDOW_S:
         raise MeasureError("ready rises too late to leave settled windows")
-    at_ready = gain_db(waves, TONE_HZ, t_ready, WINDOW_PERIODS)
-    earlier = gain_db(waves, TONE_HZ, settled_end - DRIFT_SPACING_S - WINDOW_S, WINDOW_PERIODS)
-    settled = gain_db(waves, TONE_HZ, settled_end - WINDOW_S, WINDOW_PERIODS)
+    # The tone is on only around the expected ready, so a ready outside it has no gain to read.
+    settled_start = settled_end - WINDOW_S
+    pin_tone = tone_amplitude(waves["time"], waves["v(rf_in)"], TONE_HZ, settled_start, WINDOW_PERIODS)
+    at_ready = gain_db(waves, TONE_HZ, t_ready, WINDOW_PERIODS, min_source=pin_tone / 2)
+    earlier = gain_db(waves, TONE_HZ, settled_start - DRIFT_SPACING_S, WINDOW_PERIODS, min_source=pin_tone / 2)
+    settled = gain_db(waves, TONE_HZ, settled_start, WINDOW_PERIODS)
     drift = abs(settled - earlier)
     return {
         "ready_ns": (t_ready - t_en) * 1e9,
