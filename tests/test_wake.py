@@ -57,7 +57,7 @@ def test_ready_before_the_tone_has_no_gain():
     gate = waves["time"] > 1000e-9
     for name in ("v(rf_in)", "v(out_p)", "v(out_n)"):
         dc = 0.95 if name == "v(rf_in)" else 0.7
-        waves[name] = dc + (waves[name] - dc) * gate
+        waves[name] = dc + (waves[name] - dc) * np.where(gate, 1.0, 0.01)
     with pytest.raises(MeasureError):
         wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
 
