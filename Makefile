@@ -7,7 +7,7 @@ SEQUENCER := build/sequencer
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer wake test check clean
+.PHONY: all sequencer wake mismatch test check clean
 
 all: sequencer wake
 
@@ -27,6 +27,12 @@ $(SEQUENCER)/ditan_sequencer.spice: $(SEQUENCER)/ditan_sequencer.json scripts/ma
 # BENCHES
 wake: sequencer
 	signoff sim signoff/ditan.toml wake --corner tt
+
+# MISMATCH
+# 200 fixed-seed samples of the balance bench at tt and ss_cold, outside CI.
+mismatch: sequencer
+	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples 200 -j 4 --out build/mismatch
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch/spec/balance
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ rsrc src ext 50
 .control
 set num_threads=1
 save rf_in out_p out_n
-ac dec 20 50e6 860e6
+ac lin 82 50e6 860e6
 let gain_db = db((v(out_p) - v(out_n)) / v(rf_in))
 meas ac sleep_gain_db max gain_db
 rusage time

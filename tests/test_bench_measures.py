@@ -46,11 +46,13 @@ def test_noise_figure_without_its_source_resistor_gives_no_figure():
 
 
 @pytest.mark.parametrize(
-    "case, phase", [("balance_known.sp", 0.0), ("balance_swapped.sp", 0.0), ("balance_in_phase.sp", 180.0)]
+    "case, phase, sign",
+    [("balance_known.sp", 0.0, 1), ("balance_swapped.sp", 0.0, -1), ("balance_in_phase.sp", 180.0, 1)],
 )
-def test_imbalance_in_either_order(case, phase):
+def test_imbalance_in_either_order(case, phase, sign):
     figures = run_case(case)
     assert figures["imbalance_db"] == pytest.approx(6.021, abs=0.01)
+    assert figures["imbalance_signed_db"] == pytest.approx(sign * 6.021, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(phase, abs=0.1)
 
 
@@ -70,12 +72,22 @@ def test_power_needs_ready_before_its_window():
     assert "active_mw" not in run_case("power_not_ready.sp")
 
 
+def test_power_needs_ready_to_rise():
+    assert "active_mw" not in run_case("power_ready_low.sp")
+
+
 def test_power_needs_an_awake_front_end():
     assert "active_mw" not in run_case("power_asleep.sp")
 
 
-def test_sleep_current_of_each_supply():
-    figures = run_case("sleep_known.sp")
-    assert figures["idd_ua"] == pytest.approx(3.0, abs=0.01)
-    assert figures["idd_vdd_ua"] == pytest.approx(1.0, abs=0.01)
-    assert figures["idd_vccd_ua"] == pytest.approx(2.0, abs=0.01)
+@pytest.mark.parametrize("case, by_en, by_reset", [("sleep_known.sp", 3.0, 4.0), ("sleep_known_reversed.sp", 4.0, 3.0)])
+def test_sleep_current_takes_the_worse_way_to_sleep(case, by_en, by_reset):
+    figures = run_case(case)
+    assert figures["idd_en_ua"] == pytest.approx(by_en, abs=0.01)
+    assert figures["idd_reset_ua"] == pytest.approx(by_reset, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(4.0, abs=0.01)
+    assert figures["idd_en_vccd_ua"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_sleep_current_flowing_backwards_gives_no_figure():
+    assert "idd_ua" not in run_case("sleep_backwards.sp")

@@ -136,3 +136,24 @@ def test_compression_point_not_reached_fails():
     with pytest.raises(MeasureError):
         compression.compression_point([-30.0, -20.0], [15.0, 14.8])
 
+
+
+# LEVELS
+
+def test_mean_level_removes_the_tone():
+    time = np.linspace(0, 100e-9, 20001)
+    level = measure.mean_level(time, tone(time, 0.3, offset=0.85), 500e6, 10e-9, 10)
+    assert level == pytest.approx(0.85, abs=1e-4)
+
+
+def test_mean_level_tells_a_factor_of_two():
+    time = np.linspace(0, 100e-9, 20001)
+    low = measure.mean_level(time, tone(time, 0.1, offset=0.2), 500e6, 10e-9, 10)
+    high = measure.mean_level(time, tone(time, 0.1, offset=0.4), 500e6, 10e-9, 10)
+    assert high / low == pytest.approx(2.0, rel=1e-3)
+
+
+def test_mean_level_rejects_a_window_outside_the_record():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.mean_level(time, tone(time, 0.1), 500e6, 90e-9, 10)

@@ -36,6 +36,25 @@ def test_known_wake():
     assert result["gain_db"] == pytest.approx(15.0, abs=0.05)
     assert result["gain_error_db"] < 0.05
     assert result["drift_db"] < 0.01
+    assert result["cm_offset_mv"] < 0.1
+    assert result["dm_offset_mv"] < 0.1
+
+
+@pytest.mark.parametrize("out_p_step, out_n_step, common, differential", [
+    (0.040, 0.020, 30.0, 20.0),
+    (0.020, 0.040, 30.0, 20.0),
+    (-0.050, -0.050, 50.0, 0.0),
+    (0.010, -0.010, 0.0, 20.0),
+])
+def test_output_levels_at_ready(out_p_step, out_n_step, common, differential):
+    waves = wake_record(800e-9, 15.0, 15.0)
+    # Each output keeps its step from before ready until well after it, then sits at its settled level.
+    held = waves["time"] < 1500e-9
+    waves["v(out_p)"] = waves["v(out_p)"] + np.where(held, out_p_step, 0.0)
+    waves["v(out_n)"] = waves["v(out_n)"] + np.where(held, out_n_step, 0.0)
+    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+    assert result["cm_offset_mv"] == pytest.approx(common, abs=0.5)
+    assert result["dm_offset_mv"] == pytest.approx(differential, abs=0.5)
 
 
 def test_gain_step_at_ready_is_seen():
@@ -72,10 +91,12 @@ def test_ready_before_en_is_not_taken():
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_summary_takes_the_worst_wake_in_either_order(order):
     results = {
-        "a": {"ready_ns": 790.0, "gain_db": 15.0, "gain_error_db": 0.2, "drift_db": 0.0},
-        "b": {"ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6, "drift_db": 0.0},
+        "a": {"ready_ns": 790.0, "gain_db": 15.0, "gain_error_db": 0.2, "drift_db": 0.0, "cm_offset_mv": 12.0, "dm_offset_mv": 3.0},
+        "b": {"ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6, "drift_db": 0.0, "cm_offset_mv": 5.0, "dm_offset_mv": 8.0},
     }
     ordered = {name: results[name] for name in order}
     summary, unsettled = wake.summarise(ordered)
     assert unsettled == []
-    assert summary == {"ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6}
+    assert summary == {
+        "ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6, "cm_offset_mv": 12.0, "dm_offset_mv": 8.0
+    }

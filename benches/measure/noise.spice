@@ -1,6 +1,6 @@
 .control
 set num_threads=1
-noise v(out_p, out_n) vsrc dec 40 100e6 860e6 1
+noise v(out_p, out_n) vsrc lin 77 100e6 860e6 1
 setplot noise1
 
 * SOURCE AT 290 K

@@ -83,6 +83,18 @@ def tone_amplitude(time, value, frequency, start, periods, points_per_period=64)
     return float(math.hypot(in_phase, quadrature))
 
 
+def mean_level(time, value, frequency, start, periods, points_per_period=64):
+    """Mean of a waveform over whole periods of a tone from `start`, so the tone itself averages out."""
+    if periods < 1:
+        raise MeasureError("a level needs at least one period")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    count = int(periods * points_per_period)
+    grid = start + np.arange(count) / (points_per_period * frequency)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
 def gain_db(waves, frequency, start, periods, min_source=0.0):
     """Gain over the window; a window whose pin tone is under min_source has no tone to measure."""
     differential = waves["v(out_p)"] - waves["v(out_n)"]

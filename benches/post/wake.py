@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure import MeasureError, crossing, gain_db, read_waveforms, run, tone_amplitude, worst
+from measure import MeasureError, crossing, gain_db, mean_level, read_waveforms, run, tone_amplitude, worst
 
 TONE_HZ = 500e6
 WINDOW_PERIODS = 10
@@ -14,6 +14,7 @@ WAKES = [
     ("x0_first", "wake_x0.txt", 0.0, 1690e-9),
     ("x0_second", "wake_x0.txt", 1900e-9, 3690e-9),
     ("xvdd_first", "wake_xvdd.txt", 0.0, 1690e-9),
+    ("xvdd_gap", "wake_xvdd.txt", 2102e-9, 3690e-9),
 ]
 DRIFT_SPACING_S = 200e-9
 
@@ -35,12 +36,24 @@ def measure_wake(waves, en_after, settled_end, supply):
     earlier = gain_db(waves, TONE_HZ, settled_start - DRIFT_SPACING_S, WINDOW_PERIODS, min_source=pin_tone / 2)
     settled = gain_db(waves, TONE_HZ, settled_start, WINDOW_PERIODS)
     drift = abs(settled - earlier)
+
+    # OUTPUT LEVELS AT READY
+    # A DC-coupled mixer sees any step that is still left in the output levels at ready.
+    levels = {}
+    for start in (t_ready, settled_start):
+        out_p = mean_level(waves["time"], waves["v(out_p)"], TONE_HZ, start, WINDOW_PERIODS)
+        out_n = mean_level(waves["time"], waves["v(out_n)"], TONE_HZ, start, WINDOW_PERIODS)
+        levels[start] = ((out_p + out_n) / 2, out_p - out_n)
+    common_offset = abs(levels[t_ready][0] - levels[settled_start][0])
+    differential_offset = abs(levels[t_ready][1] - levels[settled_start][1])
     return {
         "ready_ns": (t_ready - t_en) * 1e9,
         "gain_db": settled,
         "gain_at_ready_db": at_ready,
         "gain_error_db": abs(at_ready - settled),
         "drift_db": drift,
+        "cm_offset_mv": common_offset * 1e3,
+        "dm_offset_mv": differential_offset * 1e3,
     }
 
 
@@ -49,7 +62,9 @@ def summarise(results):
     unsettled = [name for name, r in results.items() if r["drift_db"] > DRIFT_LIMIT_DB]
     _, ready_ns = worst({name: r["ready_ns"] for name, r in results.items()}, "max")
     _, gain = worst({name: r["gain_db"] for name, r in results.items()}, "min")
-    summary = {"ready_ns": ready_ns, "gain_db": gain}
+    _, common = worst({name: r["cm_offset_mv"] for name, r in results.items()}, "max")
+    _, differential = worst({name: r["dm_offset_mv"] for name, r in results.items()}, "max")
+    summary = {"ready_ns": ready_ns, "gain_db": gain, "cm_offset_mv": common, "dm_offset_mv": differential}
     if not unsettled:
         _, summary["gain_error_db"] = worst({name: r["gain_error_db"] for name, r in results.items()}, "max")
     return summary, unsettled
