@@ -7,7 +7,7 @@ SEQUENCER := build/sequencer
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all sequencer wake mismatch test check clean
+.PHONY: all sequencer wake mismatch crossings device-voltages test check clean
 
 all: sequencer wake
 
@@ -33,6 +33,23 @@ wake: sequencer
 mismatch: sequencer
 	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples 200 -j 4 --out build/mismatch
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch/spec/balance
+
+# CROSSINGS
+# Every bench once at every crossing of the ranges, outside CI; the figures go into the design notes.
+CROSSING_BENCHES := gain match noise balance stability headroom startup power sleep wake
+
+crossings: sequencer
+	signoff sim benches/corners/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+
+# DEVICE VOLTAGES
+# The wake bench at ff_hot with every analog node saved, and the largest voltage across each device.
+VOLTAGE_NETLISTS := $(foreach cell,core buffer bias startup analog,--netlist ip/ditan_$(cell).spice)
+VOLTAGE_TOP := --top ditan_analog --path xdut.xanalog --ports 'vdd 0 rf_in out_p out_n xdut.bias_en xdut.bias_en_b xdut.start xdut.fast xdut.fast_b'
+
+device-voltages: sequencer
+	mkdir -p build/voltages
+	$(PYTHON) scripts/device_voltages.py deck $(VOLTAGE_NETLISTS) $(VOLTAGE_TOP) benches/wake.sp build/voltages/wake.sp
+	signoff sim benches/corners/device_voltages.toml wake_voltages --out build/voltages/run 2>&1 | tee build/voltages.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -92,3 +92,65 @@ The plan was reviewed on paper before design work, by readers who had only the s
      - serious
      - The CG pair is budgeted at that crossing, and headroom, gain and balance are run there before the core is drawn.
      - The crossings run before the corners close. Does not exist yet.
+
+The first circuit was then read again with short runs of its own benches and of independent decks at the locked corners and the crossings, and the revised plan went through one more reading. The cases below come from that pass. R1 to R8 are the repairs carried into the corners step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Awake at ss_cold, en low for 5 ns empties kick in 2 ns while the start-up's arm node cannot re-arm, so the reference stays off, ready rises on schedule and the gain at ready is -14 dB. Without the start pulse a 2 or 5 ns gap leaves the reference stuck for over 4 us. A start-up that leans on the start pulse only hides the stuck state.
+     - serious
+     - ditan_startup senses the reference and injects whenever it is below a threshold while bias_en is high. The start pulse stays a second kick.
+     - ``startup`` bench with en gaps of 2, 5 and 40 ns, with and without the start pulse, and the ``wake`` bench's wake after a 5 ns gap, at every corner.
+   * - R2
+     - The power bench printed a figure with ready held low, because a failed measure left t_ready undefined and the test on it was false.
+     - serious
+     - Every measure starts from a value that no real run gives, and no figure is printed unless ready rose before the window, both currents were measured and X sits mid-rail.
+     - Known-answer cases ``power_ready_low``, ``power_not_ready`` and ``power_asleep`` in ``tests/cases/``.
+   * - R3
+     - bias_en at vccd drives the bias's kick MIM and the sleep-switch gates, so vccd ripple reaches out_p - out_n at -28 dB at 25 MHz.
+     - serious
+     - Every control net is re-buffered on vdd inside ditan_analog.
+     - ``supply`` bench and its own row at every corner.
+   * - R4
+     - The wells tied to X and to out load those nets with junction capacitance that the netlist did not carry.
+     - minor
+     - Well junctions in the schematics, from the kit's parasitic diode models or sized from the wells. The drawn core carries them from extraction instead.
+     - ``match`` and ``noise`` benches at every corner, on the extracted core.
+   * - R5
+     - At ready the output DC levels were up to 108 mV (common mode) and 39 mV (differential) from their settled values at ss, -40 C, 1.98 V, because the follower gates relax through 150 kohm and 2 pF after fast ends.
+     - minor
+     - A shorter follower-gate time constant after fast, and vb_sf settled by ready.
+     - ``wake`` bench, own rows ``ready_common_mode`` (20 mV) and ``ready_differential`` (10 mV), at every corner.
+   * - R6
+     - The noise and gain sweeps ended at 841 and 849 MHz, short of the band edge.
+     - minor
+     - Linear sweeps with both band edges on the grid.
+     - ``gain`` and ``noise`` measures, and their known-answer cases.
+   * - R7
+     - Waking from X at vdd at ff_hot, the CS nMOS gate-drain voltage reached 2.08 V, over what the 1.8 V devices take.
+     - minor
+     - See the device-voltage record in the design notes.
+     - A wake run at ff_hot with the 1 nF at 0 V and at vdd, outside CI, recorded in the design notes.
+   * - R8
+     - With the clock gate enabled by en alone, rst_n low with en high would clock every flop asleep, about 8 uA at ff_hot.
+     - serious
+     - The clock gate follows bias_en, which is en and rst_n.
+     - ``sleep`` bench, which counts rst_n low with en high in the same row as en low, at every corner.
+   * - N1
+     - The noise figure was over its limit hot before any layout (5.35 dB at ss_hot, 5.33 dB at ff, 105 C, 1.62 V with low resistors), and raising the load resistors alone reaches only about 4.8 dB.
+     - serious
+     - More of the CS gm in a shorter CS nMOS, a shorter CG nMOS, higher R_CG bounded by the CG pMOS headroom, and a small X. The schematic is aimed at 4.6 dB with the well junctions in.
+     - ``noise`` bench at every corner, and the crossing row at ff, 105 C, 1.62 V with low resistors.
+   * - N2
+     - Active power was 22.4 mW at tt with low resistors, because every current scales as 1/R_B.
+     - serious
+     - The follower tails take a current that does not follow 1/R_B.
+     - Crossing row ``active_power_low_resistors`` at tt with low resistors.
