@@ -171,13 +171,17 @@ def main(argv=None):
         print(f"device_voltages: {error}", file=sys.stderr)
         return 1
 
+    # The limit is the thin-oxide MOS rating; poly resistors and MIMs are listed but not held to it.
     over = 0
-    print(f"{'device':<40} {'model':<32} {'max V':>6}  pair     record")
+    print(f"{'device':<40} {'model':<32} {'max V':>6}  {'pair':<10} record")
     for name, (model, across, pair, record) in sorted(worst.items(), key=lambda item: -item[1][1]):
-        flag = " over" if across > args.limit else ""
-        over += across > args.limit
-        print(f"{name:<40} {model:<32} {across:>6.3f}  {pair:<8} {record}{flag}")
-    print(f"devices_over_limit = {over}")
+        judged = device_kind(model) == "fet"
+        flag = " over" if judged and across > args.limit else ("" if judged else " passive")
+        over += judged and across > args.limit
+        print(f"{name:<40} {model:<32} {across:>6.3f}  {pair:<10} {record}{flag}")
+    mos = [across for name, (model, across, _, _) in worst.items() if device_kind(model) == "fet"]
+    print(f"mos_max_v = {max(mos) if mos else 0.0:.3f}")
+    print(f"mos_over_limit = {over}")
     return 0
 
 

@@ -40,6 +40,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Singular operating point in the stability bench.** The balun's secondary had no DC path, so ngspice fell back to a transient operating point at every corner. A 1 Gohm from the secondary to ground gives it one.
 - **Balun sign in the stability bench.** The first balun drew its primary current with the wrong sign, so port 2 saw a negative resistance and mu read 0.24. With the sign corrected mu is 1.67 at tt.
 
+- **Sleep figures lost between runs.** The sleep bench runs twice (asleep by en, then by rst_n), and the second `tran` opens a new plot, so the first run's vectors were out of reach and the figure came out empty. The first run's currents are now carried over in ngspice variables.
+- **A failed measure passed as a figure.** In the power bench a `meas` that failed left t_ready undefined, and the test on it was false, so ready held low still printed a power. Each measure now starts from a value that no real run gives (a negative time, a current flowing in), and any such value stops the figure. The sleep bench does the same.
+
 ## Whole circuit
 
 - **CS gate bias lines dragged at wake.** With the 1 nF starting at 0 V, X rises about 0.95 V during the wake, and the fast-charge gates passed the charge of the CS coupling capacitors (9.6 pF and 4 pF) into vb_csp and vb_csn. vb_csp reached 1.07 V against 0.72 V, and the gain at ready was 13.6 dB against 15.4 dB settled (`wake` bench at tt). The core now holds each CS gate during fast at a local copy of its own level (a one-tenth replica pair, switched by fast), so the bias lines see only the gate resistors. The gain error at ready is 0.06 dB at tt.
