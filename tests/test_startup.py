@@ -2,10 +2,13 @@ import numpy as np
 import pytest
 
 import startup
-from measure import MeasureError, settle_time
+from measure import MeasureError, read_waveforms, settle_time
 
 TIME = np.linspace(0, 1500e-9, 15001)
 REFERENCE = np.full_like(TIME, 50e-6)
+SUPPLY = 1.8
+GAPS = {"gap2": 2e-9, "gap5": 5e-9, "gap40": 40e-9}
+START_DELAYS = {"gap2": 40e-9, "gap5": 60e-9, "gap40": 80e-9}
 
 
 def rising(start, tau):
@@ -33,26 +36,88 @@ def test_the_last_entry_counts_after_an_overshoot():
     assert settle_time(TIME, value, REFERENCE, 0.05, 100e-9) == pytest.approx(300e-9, abs=1e-9)
 
 
-def waves(ramp_tau, wake_tau, toggle_tau):
-    supply = np.where(TIME > 100e-9, np.minimum((TIME - 100e-9) / 200e-9, 1.0), 0.0) * 1.8
-    wake = np.where(TIME > 100e-9, 1.8, 0.0)
-    toggle = np.where((TIME < 400e-9) | (TIME > 700e-9), 1.8, 0.0)
-    toggle_current = np.where(TIME < 400e-9, 50e-6, rising(700e-9, toggle_tau))
-    return {
+# SYNTHETIC RECORDS
+
+def waves(taus=None):
+    """A record in the bench's columns; each case recovers with its own time constant (10 ns unless given)."""
+    taus = dict(taus or {})
+    tau = lambda name: taus.get(name, 10e-9)
+    supply = np.where(TIME > 100e-9, np.minimum((TIME - 100e-9) / 200e-9, 1.0), 0.0) * SUPPLY
+    record = {
         "time": TIME,
         "i_ref": REFERENCE,
-        "i_ramp": rising(290e-9, ramp_tau),
-        "i_wake": rising(100e-9, wake_tau),
-        "i_toggle": toggle_current,
+        "i_ramp": rising(290e-9, tau("ramp")),
+        "i_wake": rising(100e-9, tau("wake")),
+        "i_toggle": np.where(TIME < 400e-9, 50e-6, rising(700e-9, tau("toggle"))),
         "v_ramp": supply,
-        "v_wake": wake,
-        "v_toggle": toggle,
+        "v_wake": np.where(TIME > 100e-9, SUPPLY, 0.0),
+        "v_toggle": np.where((TIME < 400e-9) | (TIME > 700e-9), SUPPLY, 0.0),
     }
+    for gap_name, gap in GAPS.items():
+        back = 400e-9 + gap
+        for name in (gap_name, gap_name + "_start"):
+            record["i_" + name] = np.where(TIME < 400e-9, 50e-6, rising(back, tau(name)))
+            record["v_" + name] = np.where((TIME < 400e-9) | (TIME > back), SUPPLY, 0.0)
+        pulse = back + START_DELAYS[gap_name]
+        record["s_" + gap_name + "_start"] = np.where((TIME > pulse) & (TIME < pulse + 80e-9), SUPPLY, 0.0)
+    return record
 
 
-@pytest.mark.parametrize("taus, slowest", [((10e-9, 30e-9, 20e-9), "wake"), ((30e-9, 10e-9, 20e-9), "ramp")])
+def test_known_gap_recovery():
+    settle, final = startup.measure(waves({"gap5": 20e-9}), SUPPLY)
+    assert settle["gap5"] == pytest.approx(20e-9 * np.log(20), rel=0.02)
+    assert settle["gap40_start"] == pytest.approx(10e-9 * np.log(20), rel=0.02)
+    assert final["gap5"] == pytest.approx(50e-6, rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "taus, slowest",
+    [
+        ({"wake": 30e-9, "ramp": 20e-9}, "wake"),
+        ({"ramp": 30e-9, "wake": 20e-9}, "ramp"),
+        ({"gap40_start": 30e-9, "gap2": 20e-9}, "gap40_start"),
+        ({"gap2": 30e-9, "gap40_start": 20e-9}, "gap2"),
+    ],
+)
 def test_worst_case_in_either_order(taus, slowest):
-    settle, final = startup.measure(waves(*taus), 1.8)
+    settle, final = startup.measure(waves(taus), SUPPLY)
     assert max(settle, key=settle.get) == slowest
     assert settle[slowest] == pytest.approx(30e-9 * np.log(20), rel=0.02)
     assert min(final.values()) == pytest.approx(50e-6, rel=0.01)
+
+
+# REFUSED RECORDS
+
+def test_a_gap_case_stuck_after_its_gap_fails():
+    record = waves()
+    record["i_gap5"] = np.where(TIME < 400e-9, 50e-6, 0.0)
+    with pytest.raises(MeasureError, match="gap5"):
+        startup.measure(record, SUPPLY)
+
+
+def test_a_gap_case_that_was_not_running_fails():
+    record = waves()
+    record["i_gap40"] = rising(440e-9, 10e-9)
+    with pytest.raises(MeasureError, match="not running"):
+        startup.measure(record, SUPPLY)
+
+
+def test_a_start_pulse_that_never_rises_fails():
+    record = waves()
+    record["s_gap5_start"] = np.zeros_like(TIME)
+    with pytest.raises(MeasureError, match="s_gap5_start"):
+        startup.measure(record, SUPPLY)
+
+
+def test_a_missing_column_fails():
+    record = waves()
+    del record["i_gap2_start"]
+    with pytest.raises(KeyError):
+        startup.measure(record, SUPPLY)
+
+
+def test_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    path.write_text("time i_ref i_ramp\n0 5e-05 0\n1e-9 5e-05 nonsense\n")
+    with pytest.raises(MeasureError):
+        read_waveforms(str(path))
