@@ -1,6 +1,6 @@
 * DUT AND LOADS
 .include ip/ditan_analog.spice
-xdut vdd 0 rf_in out_p out_n bias_en bias_en_b start fast fast_b ditan_analog
+xdut vdd 0 rf_in out_p out_n bias_en start fast ditan_analog
 vdd vdd 0 {vdd}
 cload_p out_p 0 1p
 cload_n out_n 0 1p
@@ -9,4 +9,3 @@ cload_n out_n 0 1p
 * Each is held at its rail through 1 kohm, as a cell output would hold it, so no operating point depends on a flop.
 rstart 0 start 1k
 rfast 0 fast 1k
-rfast_b vdd fast_b 1k
