@@ -36,15 +36,15 @@ mismatch: sequencer
 
 # CROSSINGS
 # Every bench once at every crossing of the ranges, outside CI; the figures go into the design notes.
-CROSSING_BENCHES := gain match noise balance stability headroom startup power sleep wake
+CROSSING_BENCHES := gain match noise balance stability headroom startup supply power sleep wake
 
 crossings: sequencer
 	signoff sim benches/corners/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
 # DEVICE VOLTAGES
 # The wake bench at ff_hot with every analog node saved, and the largest voltage across each device.
-VOLTAGE_NETLISTS := $(foreach cell,core buffer bias startup analog,--netlist ip/ditan_$(cell).spice)
-VOLTAGE_TOP := --top ditan_analog --path xdut.xanalog --ports 'vdd 0 rf_in out_p out_n xdut.bias_en xdut.bias_en_b xdut.start xdut.fast xdut.fast_b'
+VOLTAGE_NETLISTS := $(foreach cell,core buffer bias startup control analog,--netlist ip/ditan_$(cell).spice)
+VOLTAGE_TOP := --top ditan_analog --path xdut.xanalog --ports 'vdd 0 rf_in out_p out_n xdut.bias_en xdut.start xdut.fast'
 
 device-voltages: sequencer
 	mkdir -p build/voltages
