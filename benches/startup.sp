@@ -74,7 +74,7 @@ xgap40_start gap_case gap=40e-9 delay=80e-9 pulse=1
 .save @m.xgap2_start.xbias.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 .save @m.xgap5_start.xbias.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 .save @m.xgap40_start.xbias.xmn_diode.msky130_fd_pr__nfet_01v8[id]
-.save vdd_ramp en_wake en_toggle xgap2.enable xgap5.enable xgap40.enable xgap2_start.enable xgap5_start.enable xgap40_start.enable
+.save vdd_ramp en_wake en_toggle xgap2.en_in xgap5.en_in xgap40.en_in xgap2_start.en_in xgap5_start.en_in xgap40_start.en_in
 .save xgap2_start.start xgap5_start.start xgap40_start.start
 
 .control
@@ -95,12 +95,12 @@ let i_gap40_start = @m.xgap40_start.xbias.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 let v_ramp = v(vdd_ramp)
 let v_wake = v(en_wake)
 let v_toggle = v(en_toggle)
-let v_gap2 = v(xgap2.enable)
-let v_gap5 = v(xgap5.enable)
-let v_gap40 = v(xgap40.enable)
-let v_gap2_start = v(xgap2_start.enable)
-let v_gap5_start = v(xgap5_start.enable)
-let v_gap40_start = v(xgap40_start.enable)
+let v_gap2 = v(xgap2.en_in)
+let v_gap5 = v(xgap5.en_in)
+let v_gap40 = v(xgap40.en_in)
+let v_gap2_start = v(xgap2_start.en_in)
+let v_gap5_start = v(xgap5_start.en_in)
+let v_gap40_start = v(xgap40_start.en_in)
 let s_gap2_start = v(xgap2_start.start)
 let s_gap5_start = v(xgap5_start.start)
 let s_gap40_start = v(xgap40_start.start)

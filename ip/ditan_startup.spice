@@ -28,6 +28,7 @@ xmp_start_inv start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 a
 xmn_start_inv start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ long, so that the pull-up turns on over a few ns
 xmp_start_switch start_top start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ small edge charge, L 0.25 for low leakage asleep
 xmp_start_pullup starved vss start_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ equal to xmp_pullup
+xc_start_top start_top vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, holds start_top while both devices are off
 cw_start_b start_b vss 2f $ wire estimate
 cw_start_top start_top vss 1f $ wire estimate
 

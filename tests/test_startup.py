@@ -121,3 +121,14 @@ def test_a_garbled_file_fails(tmp_path):
     path.write_text("time i_ref i_ramp\n0 5e-05 0\n1e-9 5e-05 nonsense\n")
     with pytest.raises(MeasureError):
         read_waveforms(str(path))
+
+
+def test_gap_cases_are_timed_on_the_logic_supply():
+    record = waves({"gap5": 20e-9})
+    for gap_name in GAPS:
+        for name in (gap_name, gap_name + "_start"):
+            record["v_" + name] = record["v_" + name] / 2
+    with pytest.raises(MeasureError):
+        startup.measure(record, SUPPLY)
+    settle, _ = startup.measure(record, SUPPLY, SUPPLY / 2)
+    assert settle["gap5"] == pytest.approx(20e-9 * np.log(20), rel=0.02)

@@ -10,6 +10,8 @@ BEFORE_GAP_S = 2e-9
 
 # Each case: its current, the waveform whose rise starts the clock, the level as a share of the supply,
 # the time after which the rise counts, and for a gap case the time at which it must already run.
+# A gap case is timed from en returning at the control input, on vccd, because the control buffers
+# may swallow a 2 ns gap before it reaches the enable lines.
 CASES = [
     ("ramp", "i_ramp", "v_ramp", 0.95, 0.0, None),
     ("wake", "i_wake", "v_wake", 0.5, 0.0, None),
@@ -26,7 +28,8 @@ CASES = [
 PULSES = ["s_gap2_start", "s_gap5_start", "s_gap40_start"]
 
 
-def measure(waves, supply):
+def measure(waves, supply, logic_supply=None):
+    logic_supply = supply if logic_supply is None else logic_supply
     settle, final = {}, {}
     time = waves["time"]
     for name, current, trigger_wave, share, after, running_at in CASES:
@@ -34,7 +37,8 @@ def measure(waves, supply):
             before = np.interp(running_at, time, waves[current]) / np.interp(running_at, time, waves["i_ref"])
             if abs(before - 1) > BAND:
                 raise MeasureError(f"{name} is not running before its gap ({before:.3g} of the reference)")
-        trigger = crossing(time, waves[trigger_wave], share * supply, rising=True, after=after)
+        level = share * (logic_supply if running_at is not None else supply)
+        trigger = crossing(time, waves[trigger_wave], level, rising=True, after=after)
         if trigger is None:
             raise MeasureError(f"{trigger_wave} never rises past {share:g} of the supply")
         try:
@@ -51,8 +55,9 @@ def measure(waves, supply):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ["SIGNOFF_VDD"])
+    logic_supply = float(os.environ.get("SIGNOFF_VCCD") or supply)
     waves = read_waveforms(os.path.join(folder, "startup.txt"))
-    settle, final = measure(waves, supply)
+    settle, final = measure(waves, supply, logic_supply)
     for name in settle:
         print(f"settle_{name}_ns = {settle[name] * 1e9:.2f}")
         print(f"ref_{name}_ua = {final[name] * 1e6:.3f}")
