@@ -25,21 +25,32 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **pMOS mirrors short of headroom.** pfet_01v8 at L 1 has a threshold near 1 V, so the mirrors needed 1.17 V at 45 uA. They became pfet_01v8_lvt.
 - **Bias sleep current of 0.87 uA at ff_hot.** The LVT mirror pMOS leak about 0.1 uA each at Vsg = 0, and the CG sink gate floated up to 0.23 V. The mirror sources now sit on a rail switched by a standard-Vt pMOS, and the sink gate is pulled down asleep (0.099 uA).
 - **CS pMOS replica current collapsed at ss_cold (0.38 mA in the core).** A MOS level shift of about 0.65 V between replica drain and gate pushed the replica's sink into triode. A resistor level shift of 0.4 V replaced it on both CS replicas.
-
 - **Replicas sized for the first core.** With the second core the first bias gave 1.96 mA in the CG stack, 0.1 mA in the CS pMOS, 12.4 dB of gain and -1.8 dB of imbalance at tt. Every replica was re-ratioed to the second core's devices and current densities.
 - **A resistor-topped CG replica could not hold X near its best level.** Its drop grows with temperature, so vb_cgp fell to 0.06 V at ss, -40 C with low resistors. The replica's mid-node is now held by a divider, with a weak-inversion top source and bottom sink fed from one reference branch.
 - **CS nMOS current ratio swung from 3.2 to 4.4 over the corners.** A fixed level-shift current let the replica Vds move 0.2 V away from the core's, and DIBL followed. A drain-to-gate resistive divider replaced it.
 - **vb_sf ranged from 1.22 to 1.61 V over the corners.** Its offset was a current times a resistor, which rises with temperature. An nMOS diode replaced the resistor (1.44 to 1.52 V).
 - **CS to CG ratio of 3.0 left the imbalance negative at every corner** (-0.30 dB at tt, -0.98 dB at ss_cold with the real buffers). The bias sets about 2.8.
+- **The reference stayed off after a short en gap.** The first start-up re-armed only through a pull-up that acted asleep, so after a 5 ns gap kick was empty and arm low. The extended startup bench reproduces it on the first start-up: every gap case ends fully off at ss_cold. A whole-circuit wake with a 5 ns gap at ss_cold read 9.8 dB at ready against 13.5 dB, still moving, and the first circuit's wake bench at ss, -40 C, vdd 1.62 V, vccd 1.98 V had no settled gain after the gap (`make crossings` on the first circuit). ditan_startup now keeps no state. A one-finger copy of the reference diode pulls the sense node (starved) down against a 0.7 to 2.1 uA pull-up, and a pMOS injector into kick is on while starved is high.
+- **The start pulse edge moved the running reference by 4%.** With the start pull-up switched at its gate, the edge coupled through the sense device's gate capacitance into kick. Each pull-up is now a fixed long device with a small switch in series.
+- **The wake edge threw starved 0.46 V below vss.** With the switch at the vdd end of the main pull-up, the long device's channel charge came out of starved. That switch now sits at the starved end.
+- **The start pulse fired the injector into a running reference at 1.98 V with high resistors.** A start switch at the starved end dumped the charge held between the two devices onto starved (settle 86.9 ns at ss, -40 C, vdd 1.98 V, vccd 1.62 V). The start pull-up is switched at its vdd end, and start_b falls through an L 4 nMOS so that the pull-up turns on over a few ns.
+- **The start pull-up's mid-node swung to -1.1 V at every wake.** Between its switch and the L 8 pull-up, start_top had only about 1 fF, so the long device's channel charge drove it below vss and the switch saw 3.1 V from gate to drain at ff_hot (`make device-voltages`). A 4 x 4 um MIM to vdd now holds it.
+- **pfet_01v8 at L 0.15 leaks about 90 nA/um at ff_hot, against 1.8 pA/um at L 0.25** (an .op of 10 um devices at Vsg = 0). Every pMOS of ditan_control and ditan_startup that is off asleep is at L 0.25 or more, and ditan_control adds 1.4 nA asleep at ff_hot.
+- **A 2 ns en gap never reached the enable lines at ss_cold.** The control buffers swallow it, so a gap case timed from the enable line had no edge to start from and the bench refused it. Gap cases are timed from en at the control input, on vccd.
+
+## Control nets
+
+- **vccd ripple on the bias lines.** bias_en sat at vccd through its buf_4 and drove the bias's kick MIM and the core's sleep-switch gates, so vccd ripple reached out_p - out_n at -28 dB at 25 MHz and -42 dB at 100 MHz (supply bench on the first wiring). ditan_control re-buffers bias_en, start and fast on vdd and derives both complements there. It takes only the sequencer outputs that are low asleep, so no vdd pMOS sees a vccd-level gate asleep, and its input pMOS are at L 0.5 so that a 1.62 V high holds them off at vdd 1.98 V. The supply bench now reads -145 dB or lower at every corner and crossing, from gate coupling alone, because the bench has no substrate model.
 
 ## Benches
 
+- **The supply measure skipped its ripple.** In an included control block ngspice reads `$name` as a comment, so `setplot $name` only listed the plots. The measure sweeps the ripple first and the gain second, and reaches the ripple with `setplot previous`.
+- **Hand-run decks read the reference 11% low at ff_hot.** A relative SPICE_USERINIT_DIR missed signoff's `.spiceinit`. With an absolute path the figures agree with `signoff sim`.
 - **`<` in a control block.** ngspice reads `<` in a `let` line as an input redirect, so a comparison silently became a file name and the power bench printed nothing. Comparisons use `lt` and `gt`.
 - **Resistor temperature in `.noise`.** A source resistor given `temp=16.85` did not give the 290 K noise figure of a known divider (2.89 dB against 3.09 dB). The noise bench instead recomputes the source's noise at 290 K from the voltage gain that `.noise` reports, which gives the divider's 3.62 dB at 105 C exactly.
 - **S-parameter run with one port.** ngspice's `.sp` needs two ports, so S11 is taken from `.ac` as 2 v(ext) - 1 behind a 1 V source and 50 ohm.
 - **Singular operating point in the stability bench.** The balun's secondary had no DC path, so ngspice fell back to a transient operating point at every corner. A 1 Gohm from the secondary to ground gives it one.
 - **Balun sign in the stability bench.** The first balun drew its primary current with the wrong sign, so port 2 saw a negative resistance and mu read 0.24. With the sign corrected mu is 1.67 at tt.
-
 - **Sleep figures lost between runs.** The sleep bench runs twice (asleep by en, then by rst_n), and the second `tran` opens a new plot, so the first run's vectors were out of reach and the figure came out empty. The first run's currents are now carried over in ngspice variables.
 - **A failed measure passed as a figure.** In the power bench a `meas` that failed left t_ready undefined, and the test on it was false, so ready held low still printed a power. Each measure now starts from a value that no real run gives (a negative time, a current flowing in), and any such value stops the figure. The sleep bench does the same.
 
