@@ -46,3 +46,15 @@ check: sequencer test
 
 clean:
 	rm -rf build
+
+# NOISE BREAKDOWN
+# F - 1 by device group at one corner: make noise-breakdown CORNER=ss_hot [BREAKDOWN_CORNERS=work/explore.toml]
+CORNER ?= tt
+BREAKDOWN_CORNERS ?= signoff/ditan.limits.toml
+BREAKDOWN := build/noise_breakdown
+
+.PHONY: noise-breakdown
+noise-breakdown:
+	$(PYTHON) scripts/noise_breakdown.py config $(BREAKDOWN_CORNERS) $(BREAKDOWN)/noise_breakdown.toml
+	signoff sim $(BREAKDOWN)/noise_breakdown.toml noise_breakdown --corner $(CORNER) --out $(BREAKDOWN)/runs
+	@cat $(BREAKDOWN)/runs/spec/noise_breakdown/$(CORNER)/noise_breakdown.md
