@@ -23,14 +23,16 @@ let cg_top = abs(@m.xdut.xbias.xmp_cgtop.msky130_fd_pr__pfet_01v8_lvt[vds]) - ab
 let cg_sink = abs(@m.xdut.xbias.xmn_cgsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmn_cgsink.msky130_fd_pr__nfet_01v8[vdsat])
 let csn_source = abs(@m.xdut.xbias.xmp_csnsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_csnsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let csp_sink = abs(@m.xdut.xbias.xmn_cspsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmn_cspsink.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_source = abs(@m.xdut.xbias.xmp_tailsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_tailsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_source = abs(@m.xdut.xbias.xmp_ptatsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_ptatsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ptat_source = abs(@m.xdut.xbias.xmp_tailsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_tailsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ptat_b = abs(@m.xdut.xbias.xmn_ptat_b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmn_ptat_b.msky130_fd_pr__nfet_01v8[vdsat])
 let sf_source = abs(@m.xdut.xbias.xmp_sfsrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp_sfsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
-foreach name cg_n cg_p cs_n cs_p follower_p follower_n tail_p tail_n cg_top cg_sink csn_source csp_sink tail_source sf_source
+foreach name cg_n cg_p cs_n cs_p follower_p follower_n tail_p tail_n cg_top cg_sink csn_source csp_sink tail_source ptat_source ptat_b sf_source
   let margin_mv = $name * 1000
   echo "headroom_{$name}_mv = $&margin_mv"
 end
-let margins = vector(14)
+let margins = vector(16)
 let margins[0] = cg_n
 let margins[1] = cg_p
 let margins[2] = cs_n
@@ -45,6 +47,8 @@ let margins[10] = csp_sink
 let margins[11] = tail_source
 let margins[12] = sf_source
 let margins[13] = cg_top
+let margins[14] = ptat_source
+let margins[15] = ptat_b
 let headroom_min_mv = vecmin(margins) * 1000
 echo "headroom_min_mv = $&headroom_min_mv"
 rusage time
