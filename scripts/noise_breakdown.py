@@ -169,13 +169,18 @@ def figures(result):
 
 # CONFIGURATION
 
-def write_config(corners_file, path):
-    """A configuration with the corners of corners_file and the breakdown bench alone."""
+def write_config(corners_file, path, cells_file="signoff/ditan.toml"):
+    """A configuration with the corners of corners_file, the cells of cells_file (so a drawn block
+    keeps its layout) and the breakdown bench alone."""
     try:
         with open(corners_file, "rb") as handle:
             source = tomllib.load(handle)
+        with open(cells_file, "rb") as handle:
+            cells = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BreakdownError(f"cannot read {corners_file}: {error}") from error
+        raise BreakdownError(f"cannot read {corners_file} or {cells_file}: {error}") from error
+    if "library" not in cells:
+        raise BreakdownError(f"{cells_file} has no [library]")
     corners = source.get("corner", [])
     if not corners:
         raise BreakdownError(f"{corners_file} lists no corners")
@@ -190,11 +195,14 @@ def write_config(corners_file, path):
             else:
                 lines.append(f"{key} = {toml_value(value)}")
         lines.append("")
+    lines.append("[library]")
+    lines += [f"{key} = {toml_value(value)}" for key, value in cells["library"].items()]
+    lines.append("")
+    for cell in cells.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+        lines.append("")
     lines += [
-        "[library]",
-        'cells = ["ditan_core", "ditan_buffer", "ditan_bias", "ditan_startup"]',
-        'schematic = "ip/{cell}.spice"',
-        "",
         "[[bench]]",
         f'name = "{BENCH}"',
         f'deck = "{DECK}"',
@@ -210,6 +218,8 @@ def toml_value(value):
         return "true" if value else "false"
     if isinstance(value, (int, float)):
         return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
