@@ -65,20 +65,4 @@ xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1
 xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
 xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
 
-* WIRE LOADS
-cw_rf_in rf_in vss 20f $ wire estimate
-cw_d_cgn d_cgn vss 10f $ wire estimate
-cw_d_cgp d_cgp vss 10f $ wire estimate
-cw_d_csn d_csn vss 10f $ wire estimate
-cw_d_csp d_csp vss 10f $ wire estimate
-cw_gate_csn gate_csn vss 5f $ wire estimate
-cw_gate_csp gate_csp vss 5f $ wire estimate
-cw_rail_cgp rail_cgp vss 5f $ wire estimate
-cw_rail_csn rail_csn vss 5f $ wire estimate
-cw_rail_csp rail_csp vss 5f $ wire estimate
-cw_copy_csn copy_csn vss 5f $ wire estimate
-cw_copy_csp copy_csp vss 5f $ wire estimate
-cw_copy_pn_source copy_pn_source vss 2f $ wire estimate
-cw_copy_np_source copy_np_source vss 2f $ wire estimate
-
 .ends ditan_core
