@@ -259,7 +259,7 @@ proc mos_cell {name side body} {
         # corner (met1.1, mcon.2), so only a ring tied to the source gets the left side.
         set left_via [expr {$body eq "source" ? 100 : 0}]
         set cell_cache($name) [magic::gencell_makecell sky130::sky130_fd_pr__$model($name) \
-            w [expr {$w / $nf}] l $l nf $nf guard 1 viagl $left_via viagr 0 {*}$ring]
+            w [format %.2f [expr {double($w) / $nf}]] l $l nf $nf guard 1 viagl $left_via viagr 0 {*}$ring]
     }
     return $cell_cache($name)
 }
@@ -278,7 +278,7 @@ proc mos_width {name side body {margin 0.3}} {
 proc mos {name x yrow side body {margin 0.3}} {
     global size
     lassign $size($name) w l nf
-    set finger [expr {$w / $nf}]
+    set finger [format %.2f [expr {double($w) / $nf}]]
     set half [expr {$finger / 2.0}]
     # A ring on a signal net keeps its corner metal clear of the rail.
     if {$body eq "source"} { set yrow [expr {$yrow + $side * 0.6}] }
@@ -423,7 +423,7 @@ box values 0 0 0 0
 
 proc finger_max {names} {
     global size
-    return [tcl::mathfunc::max {*}[lmap name $names {expr {[lindex $size($name) 0] / [lindex $size($name) 2]}}]]
+    return [tcl::mathfunc::max {*}[lmap name $names {expr {double([lindex $size($name) 0]) / [lindex $size($name) 2]}}]]
 }
 set main_n {xcsn xsleepcg xsleepp}
 set cluster_n {xfastnn xcopynd xfastpn xcopypn xcopypsw}
