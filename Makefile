@@ -34,7 +34,7 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ditan_core.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/ditan_core.gds || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
-	@grep "^ditan_core:" build/layout/magic.log
+	@grep "^ditan_core:\|^load array:" build/layout/magic.log
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/ditan_core.gds doc/ditan_core.png

@@ -453,6 +453,7 @@ foreach group $groups {
 set order [lsort -real -index 0 [lsort -integer -index 1 $order]]
 set array_units [list [list 0 0 vss vss dummy1 $dummy_length]]
 lappend array_units {*}$order [list 0 0 vss vss dummy2 $dummy_length]
+puts "load array: [lmap unit $array_units {lindex $unit 4}]"
 set unit_pitch [expr {$load_width + 0.48}]
 set ring_clearance 0.6
 set array_width [expr {[llength $array_units] * $unit_pitch - 0.48 + 2 * ($ring_clearance + 0.5)}]
