@@ -40,23 +40,13 @@ array set model {
     xfastpp  pfet_01v8_lvt
 }
 
-# Load units: instance, top terminal, bottom terminal, length. Both ends of a dummy go to vss.
+# Load units: name prefix, count, top terminal, bottom terminal, length. Both ends of a dummy go to vss.
 set load_width 2.85
 set load_units {
-    xrcgn1 vdd d_cgn 5.06
-    xrcgn2 vdd d_cgn 5.06
-    xrcgp1 d_cgp rail_cgp 5.06
-    xrcgp2 d_cgp rail_cgp 5.06
-    xrcsn1 rail_csn d_csn 5.06
-    xrcsn2 rail_csn d_csn 5.06
-    xrcsn3 rail_csn d_csn 5.06
-    xrcsn4 rail_csn d_csn 5.06
-    xrcsn5 rail_csn d_csn 5.06
-    xrcsp1 d_csp rail_csp 5.06
-    xrcsp2 d_csp rail_csp 5.06
-    xrcsp3 d_csp rail_csp 5.06
-    xrcsp4 d_csp rail_csp 5.06
-    xrcsp5 d_csp rail_csp 5.06
+    xrcgn 2 vdd d_cgn 5.06
+    xrcgp 2 d_cgp rail_cgp 5.06
+    xrcsn 5 rail_csn d_csn 5.06
+    xrcsp 5 d_csp rail_csp 5.06
 }
 set dummy_length 5.06
 
@@ -437,9 +427,11 @@ set dnw_margin 2.2
 # Each load's units are spread evenly along the array, so every ratio holds
 # under a gradient, with a dummy at each end.
 set groups {}
-foreach {name top bottom length} $load_units {
-    lappend group_units([list $top $bottom]) [list $name $length]
-    if {[lsearch -exact $groups [list $top $bottom]] < 0} { lappend groups [list $top $bottom] }
+foreach {prefix count top bottom length} $load_units {
+    lappend groups [list $top $bottom]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend group_units([list $top $bottom]) [list $prefix$k $length]
+    }
 }
 set order {}
 foreach group $groups {
