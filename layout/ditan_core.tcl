@@ -460,8 +460,14 @@ set main_n_end [expr {$x_cg + $cgn_width + $device_gap + 0.6}]
 foreach name $main_n { set main_n_end [expr {$main_n_end + [mos_width $name 1 rail] + $device_gap}] }
 set main_p_end [expr {$x_cg + $cgp_width + $device_gap + 1.4}]
 foreach name $main_p { set main_p_end [expr {$main_p_end + [mos_width $name -1 rail] + $device_gap}] }
-set link_x [expr {max($main_n_end, $main_p_end, $array_x1 + $array_width) + 1.0}]
-set cluster_x [expr {$link_x + 2.0}]
+# The fast-charge devices follow the main devices; the links between their
+# tracks run beyond the array's end, where no array pin comes down.
+set cluster_x [expr {max($main_n_end, $main_p_end) + 1.0}]
+set cluster_n_end $cluster_x
+foreach name $cluster_n { set cluster_n_end [expr {$cluster_n_end + [mos_width $name 1 rail] + $device_gap}] }
+set cluster_p_end $cluster_x
+foreach name $cluster_p { set cluster_p_end [expr {$cluster_p_end + [mos_width $name -1 rail] + $device_gap}] }
+set link_x [expr {max($cluster_n_end, $cluster_p_end, $array_x1 + $array_width) + 1.0}]
 
 # BOTTOM MIM ROW
 set mim_gap 2.0
@@ -557,7 +563,7 @@ set mim_y [expr {$gate_p_top + $mim_gap}]
 set ccsp [place_corner [mim_cell xccsp] xccsp [expr {$x_cg - 1.0}] $mim_y]
 set rgcsp [place_corner $gate_res xrgcsp [expr {[lindex $ccsp 2] + $mim_gap}] $mim_y]
 set cdcgp [place_corner [mim_cell xcdcgp] xcdcgp [expr {[lindex $rgcsp 2] + $mim_gap + 1.5}] $mim_y]
-set vss_x [expr {max($row_n_end, $row_p_end, [lindex $cdcgp 2]) + 1.0}]
+set vss_x [expr {max($row_n_end, $row_p_end, $link_x + 5.4, [lindex $cdcgp 2]) + 1.0}]
 set right_edge [expr {$vss_x + 2.0}]
 
 
@@ -677,7 +683,7 @@ foreach pad $pads {
 # LINKS
 link gate_csn $link_x gate_n chan_n
 link gate_csp $link_x chan_p gate_p
-set x [expr {$cluster_x + 0.2}]
+set x [expr {$link_x + 1.2}]
 foreach net {gate_csn gate_csp copy_csn copy_csp} {
     link $net $x chan_n chan_p
     set x [expr {$x + 1.2}]
