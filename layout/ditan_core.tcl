@@ -113,10 +113,10 @@ proc tap_ring {kind x1 y1 x2 y2 width} {
     tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
     tap $kind $x1 [expr {$y2 - $width}] $x2 $y2
     foreach {a b} [list $x1 [expr {$x1 + $width}] [expr {$x2 - $width}] $x2] {
-        tap $kind $a [expr {$y1 + $width + 0.2}] $b [expr {$y2 - $width - 0.2}]
-        paint_box m1 $a $y1 $b $y2
-        paint_box li [expr {$a + 0.04}] [expr {$y1 + 0.04}] [expr {$b - 0.04}] [expr {$y2 - 0.04}]
         paint_box [expr {$kind eq "p" ? "psd" : "nsd"}] $a $y1 $b $y2
+        paint_box li [expr {$a + 0.04}] [expr {$y1 + 0.04}] [expr {$b - 0.04}] [expr {$y2 - 0.04}]
+        paint_box m1 $a $y1 $b $y2
+        tap $kind $a [expr {$y1 + $width + 0.2}] $b [expr {$y2 - $width - 0.2}]
     }
 }
 
