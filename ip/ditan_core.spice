@@ -2,14 +2,22 @@
 
 * CG STACK
 * Both bodies are tied to rf_in (isolated p-well for the nMOS), because Vgs_n + Vsg_p must fit under 1.62 V at ss_cold.
-xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ about 4 uA/um, near weak inversion, carries two thirds of the 20 mS
-xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ about 2.8 uA/um, so its Vdsat stays low at 105 C
+xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ L 0.18 for less gate area on X, about 4.5 uA/um at tt, carries two thirds of the CG gm
+xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ about 3 uA/um at tt; wider bought little Vdsat at L 0.35 for its gate area on X
 
 * CG LOADS
-xrcgn1 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ unit of 720 ohm, two give R_CG 360 ohm
-xrcgn2 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ second unit of R_CG
-xrcgp1 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ same units as the nMOS side, so both loads match
-xrcgp2 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=5.06 $ second unit of R_CG
+* One res_high_po unit of about 2.23 kohm throughout, so the CG and CS loads interleave in one array.
+* R_CG of the pMOS is a fifth smaller than that of the nMOS, for pMOS headroom at 105 C, 1.62 V
+* with low resistors. The unequal loads left the CG noise term unchanged at ss_hot.
+xrcgn1 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=18.3 $ four units give about 560 ohm, gain against the CG pMOS headroom
+xrcgn2 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcgn3 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcgn4 vdd d_cgn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcgp1 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=18.3 $ five units give about 450 ohm
+xrcgp2 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcgp3 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcgp4 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcgp5 d_cgp rail_cgp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 
 * CG SLEEP SWITCH
 * The CG pair leaks about 1.4 uA at ff_hot when asleep with vb_cgn at vdd, so the pMOS load is opened at its rail end.
@@ -20,49 +28,65 @@ xcdcgn vb_cgn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, holds the gate ag
 xcdcgp vb_cgp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, as on vb_cgn
 
 * CS PAIR
-xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.25 nf=10 ad=43.5 as=43.5 pd=155.8 ps=155.8 $ LVT because nfet_01v8 flicker noise doubles F - 1 at 100 MHz
-xcsp d_csp gate_csp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=116 as=116 pd=423.2 ps=423.2 $ L 0.25 for ro, at L 0.15 gds was a third of the load
+xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ LVT at L 0.18 for gm at little gate area; nfet_01v8 flicker noise doubles F - 1 at 100 MHz
+xcsp d_csp gate_csp vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=27 ad=78.3 as=78.3 pd=285.7 ps=285.7 $ L 0.25 for ro, at L 0.15 gds was a third of the load
 
 * CS LOADS
-* R_CS is five CG load units in parallel, so both sides track. The sleep switch adds about 10 percent.
-xrcsn1 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsn2 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsn3 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsn4 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsn5 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsp1 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsp2 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsp3 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsp4 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
-xrcsp5 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=5.06
+* R_CS is thirteen units in parallel on each side, about 170 ohm, set with the CS currents for balance.
+xrcsn1 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn2 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn3 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn4 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn5 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn6 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn7 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn8 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn9 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn10 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn11 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn12 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn13 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp1 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp2 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp3 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp4 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp5 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp6 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp7 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp8 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp9 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp10 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp11 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp12 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsp13 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 
 * CS SLEEP SWITCHES
-xsleepn rail_csn bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ about 17 ohm on at tt, a small fixed part of R_CS
+xsleepn rail_csn bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=26 ad=75.4 as=75.4 pd=275.08 ps=275.08 $ about 13 ohm on at tt, a small fixed part of R_CS
 xsleepp rail_csp bias_en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48 $ about 13 ohm on at tt
 
 * CS GATE COUPLING
-xccsn rf_in gate_csn sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, over ten times the gate load with Miller
+xccsn rf_in gate_csn sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about nine times the gate load with Miller; more kicks the gate further at wake
 xccsp rf_in gate_csp sky130_fd_pr__cap_mim_m3_1 w=60 l=80 $ 9.6 pF against 0.57 pF of gate
-xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, tau over 100 ns with the MIM
-xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, tau near 380 ns with the 9.6 pF MIM
+xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kohm, tau near 120 ns, so the X step at wake cannot pull the gate below vss
+xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 15 kohm, tau near 140 ns with the 9.6 pF MIM, so the gate settles by ready
 
 * FAST CHARGE
 * While fast is high each CS gate is held by a local replica of its own bias instead of by its
 * bias line. X still moves by up to 1 V at that time, and the coupling MIMs would push that
 * charge into vb_csn and vb_csp, which then take microseconds to recover. Each replica is a
 * tenth of one CS device as a diode, fed by a tenth of the other CS device from the other
-* line, because both CS devices carry the same current.
-xcopypn copy_csp vb_csn copy_pn_source vss sky130_fd_pr__nfet_01v8_lvt w=16.5 l=0.25 nf=1 ad=4.785 as=4.785 pd=17.08 ps=17.08 $ CS nMOS / 10, plus 10 percent for its lower Vds
+* line. The diodes are scaled by the ratio of the two CS currents (1.17 at tt).
+xcopypn copy_csp vb_csn copy_pn_source vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.18 nf=2 ad=6.38 as=6.38 pd=23.16 ps=23.16 $ CS nMOS / 10, plus 10 percent for its lower Vds
 xcopypsw copy_pn_source fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32 $ about 10 mV at 250 uA
-xcopypd copy_csp copy_csp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ CS pMOS / 10
-xcopynp copy_csn vb_csp copy_np_source vdd sky130_fd_pr__pfet_01v8 w=44 l=0.25 nf=4 ad=12.76 as=12.76 pd=46.32 ps=46.32 $ CS pMOS / 10, plus 10 percent for its lower Vds
+xcopypd copy_csp copy_csp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 $ CS pMOS / 10, times the CS current ratio
+xcopynp copy_csn vb_csp copy_np_source vdd sky130_fd_pr__pfet_01v8 w=29.7 l=0.25 nf=3 ad=8.613 as=8.613 pd=31.44 ps=31.44 $ CS pMOS / 10, plus 10 percent for its lower Vds
 xcopynsw copy_np_source fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48 $ about 10 mV at 250 uA
-xcopynd copy_csn copy_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58 $ CS nMOS / 10
+xcopynd copy_csn copy_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.18 nf=2 ad=4.93 as=4.93 pd=18.16 ps=18.16 $ CS nMOS / 10, over the CS current ratio
 
 * LVT transmission gates, because a standard-Vt pair stalls near mid-rail at 1.62 V.
-xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
-xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
-xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
-xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
+xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
 
 .ends ditan_core

@@ -1,19 +1,19 @@
 # SIZES
 # Transistors as in the schematic: total width, length, fingers.
 array set size {
-    xcgn     {200 0.25 20}
+    xcgn     {200 0.18 20}
     xcgp     {300 0.35 30}
-    xcsn     {150 0.25 10}
-    xcsp     {400 0.25 40}
+    xcsn     {200 0.18 20}
+    xcsp     {270 0.25 27}
     xsleepcg {120 0.15 12}
-    xsleepn  {200 0.15 20}
+    xsleepn  {260 0.15 26}
     xsleepp  {60 0.15 6}
-    xcopypn  {16.5 0.25 1}
+    xcopypn  {22 0.18 2}
     xcopypsw {20 0.15 4}
-    xcopypd  {40 0.25 4}
-    xcopynp  {44 0.25 4}
+    xcopypd  {32 0.25 4}
+    xcopynp  {29.7 0.25 3}
     xcopynsw {60 0.15 6}
-    xcopynd  {15 0.25 1}
+    xcopynd  {17 0.18 2}
     xfastnn  {2 0.15 1}
     xfastnp  {4 0.35 1}
     xfastpn  {2 0.15 1}
@@ -43,15 +43,18 @@ array set model {
 # Load units: name prefix, count, top terminal, bottom terminal, length. Both ends of a dummy go to vss.
 set load_width 2.85
 set load_units {
-    xrcgn 2 vdd d_cgn 5.06
-    xrcgp 2 d_cgp rail_cgp 5.06
-    xrcsn 5 rail_csn d_csn 5.06
-    xrcsp 5 d_csp rail_csp 5.06
+    xrcgn 4 vdd d_cgn 18.3
+    xrcgp 5 d_cgp rail_cgp 18.3
+    xrcsn 13 rail_csn d_csn 18.3
+    xrcsp 13 d_csp rail_csp 18.3
 }
-set dummy_length 5.06
+set dummy_length 18.3
 
-# Gate resistors (res_high_po_0p35) and MIMs, width and length.
-set gate_res_length 40
+# Gate resistor lengths (res_high_po_0p35), and MIM width and length.
+array set gate_res {
+    xrgcsn 30
+    xrgcsp 14
+}
 array set mim {
     xcdcgn {40 50}
     xcdcgp {40 50}
@@ -472,8 +475,11 @@ set link_x [expr {max($cluster_n_end, $cluster_p_end, $array_x1 + $array_width) 
 # BOTTOM MIM ROW
 set mim_gap 2.0
 set ccsn [place_corner [mim_cell xccsn] xccsn [expr {$x_cg - 1.0}] 0]
-set gate_res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $gate_res_length nx 1 guard 0]
-set rgcsn [place_corner $gate_res xrgcsn [expr {[lindex $ccsn 2] + $mim_gap}] 0]
+proc gate_res_cell {name} {
+    global gate_res
+    return [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $gate_res($name) nx 1 guard 0]
+}
+set rgcsn [place_corner [gate_res_cell xrgcsn] xrgcsn [expr {[lindex $ccsn 2] + $mim_gap}] 0]
 set cdcgn [place_corner [mim_cell xcdcgn] xcdcgn [expr {[lindex $rgcsn 2] + $mim_gap + 1.5}] 0]
 set mim_top_n [tcl::mathfunc::max [lindex $ccsn 3] [lindex $rgcsn 3] [lindex $cdcgn 3]]
 
@@ -561,7 +567,7 @@ set gate_p_top [channel gate_p [expr {[lindex $vdd_rail 1] + 0.3}] 1 0 \
 # TOP MIM ROW
 set mim_y [expr {$gate_p_top + $mim_gap}]
 set ccsp [place_corner [mim_cell xccsp] xccsp [expr {$x_cg - 1.0}] $mim_y]
-set rgcsp [place_corner $gate_res xrgcsp [expr {[lindex $ccsp 2] + $mim_gap}] $mim_y]
+set rgcsp [place_corner [gate_res_cell xrgcsp] xrgcsp [expr {[lindex $ccsp 2] + $mim_gap}] $mim_y]
 set cdcgp [place_corner [mim_cell xcdcgp] xcdcgp [expr {[lindex $rgcsp 2] + $mim_gap + 1.5}] $mim_y]
 set vss_x [expr {max($row_n_end, $row_p_end, $link_x + 5.4, [lindex $cdcgp 2]) + 1.0}]
 set right_edge [expr {$vss_x + 2.0}]
