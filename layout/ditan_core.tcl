@@ -345,7 +345,7 @@ proc mos {name x yrow side body {margin 0.3}} {
 
     return [dict create \
         src [list $x $src_x2] drn [list $drn_x1 $drn_x2] gate [list $joiner_x1 $joiner_x2] \
-        gate_y $gate_via_y cy $cy half $half bounds $bounds right [expr {$drn_x2 + 0.0}] \
+        gate_y $gate_via_y cy $cy half $half bounds $bounds right $drn_x2 \
         src_y [list [lindex $src_y 0] [lindex $src_y end]] \
         drn_y [list [lindex $drn_y 0] [lindex $drn_y end]] \
         ring_channel [expr {$cy + $side * ($half + 0.785)}]]
@@ -422,7 +422,6 @@ set main_n {xcsn xsleepcg xsleepp}
 set cluster_n {xfastnn xcopynd xfastpn xcopypn xcopypsw}
 set main_p {xcsp xsleepn}
 set cluster_p {xfastnp xcopynp xcopynsw xfastpp xcopypd}
-set finger_n [finger_max [concat xcgn $main_n $cluster_n]]
 set finger_p [finger_max [concat xcgp $main_p $cluster_p]]
 set dnw_margin 2.2
 
@@ -535,13 +534,13 @@ foreach unit $array_units {
 }
 
 # CHANNEL P
-set channel_p_depth [expr {[channel probe 0 1 $landing {
-    gate_csp 0.6 gate_csn 0.6 copy_csn 0.6 copy_csp 0.6 copy_np_source 0.6
-    vdd 2.0 d_cgp 1.5 d_csp 2.0 rail_csn 2.0}]}]
-set channel_p_edge [expr {$ring_y2 + 0.3 + $channel_p_depth}]
-channel chan_p $channel_p_edge -1 $landing {
+# The same order as channel N, counted down from the row.
+set tracks_p {
     gate_csp 0.6 gate_csn 0.6 copy_csn 0.6 copy_csp 0.6 copy_np_source 0.6
     vdd 2.0 d_cgp 1.5 d_csp 2.0 rail_csn 2.0}
+set channel_p_depth [channel depth_only 0 1 $landing $tracks_p]
+set channel_p_edge [expr {$ring_y2 + 0.3 + $channel_p_depth}]
+channel chan_p $channel_p_edge -1 $landing $tracks_p
 
 # P ROW
 set yrow_p [expr {$channel_p_edge + 0.9 + $finger_p + 1.1}]
@@ -571,7 +570,6 @@ set rgcsp [place_corner [gate_res_cell xrgcsp] xrgcsp [expr {[lindex $ccsp 2] + 
 set cdcgp [place_corner [mim_cell xcdcgp] xcdcgp [expr {[lindex $rgcsp 2] + $mim_gap + 1.5}] $mim_y]
 set vss_x [expr {max($row_n_end, $row_p_end, $link_x + 5.4, [lindex $cdcgp 2]) + 1.0}]
 set right_edge [expr {$vss_x + 2.0}]
-
 
 # RAILS
 set left_edge [expr {$x_cg - 1.0}]
