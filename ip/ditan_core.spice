@@ -70,6 +70,12 @@ xccsp rf_in gate_csp sky130_fd_pr__cap_mim_m3_1 w=60 l=80 $ 9.6 pF against 0.57 
 xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kohm, tau near 120 ns, so the X step at wake cannot pull the gate below vss
 xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 15 kohm, tau near 140 ns with the 9.6 pF MIM, so the gate settles by ready
 
+* ASLEEP GATE CLAMPS
+* While asleep X can move by up to 1 V (an uncharged coupling capacitor charging up), and the
+* coupling MIMs carry that step onto the CS gates through their 30 and 14 kohm gate resistors.
+xclampp gate_csp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ on asleep, holds the CS pMOS gate at vdd
+xclampn gate_csn bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ on asleep, holds the CS nMOS gate at vss
+
 * FAST CHARGE
 * While fast is high each CS gate is held by a local replica of its own bias instead of by its
 * bias line. X still moves by up to 1 V at that time, and the coupling MIMs would push that

@@ -18,6 +18,8 @@ array set size {
     xfastnp  {4 0.35 1}
     xfastpn  {2 0.15 1}
     xfastpp  {4 0.35 1}
+    xclampp  {2 0.15 1}
+    xclampn  {1 0.15 1}
 }
 
 array set model {
@@ -38,6 +40,16 @@ array set model {
     xfastnp  pfet_01v8_lvt
     xfastpn  nfet_01v8_lvt
     xfastpp  pfet_01v8_lvt
+    xclampp  pfet_01v8
+    xclampn  nfet_01v8
+}
+
+# Each clamp sits in the row of the other type, where its gate net's track and
+# its enable already run, so its guard ring is tied to its source.
+set source_rings {xclampp xclampn}
+proc ring_of {name} {
+    global source_rings
+    return [expr {$name in $source_rings ? "source" : "rail"}]
 }
 
 # Load units: name prefix, count, top terminal, bottom terminal, length. Both ends of a dummy go to vss.
@@ -306,6 +318,16 @@ proc mos {name x yrow side body {margin 0.3}} {
     set bars [expr {$finger >= 6 ? 4 : 2}]
     set gap 0.4
     set bar [expr {min(2.0, ($finger - 0.3 - ($bars - 1) * $gap) / $bars)}]
+    set strip 0.18
+    # A single finger below 1.5 um leaves no room for two rows of vias. Its
+    # source and drain bars never cross, so both span the finger. Side by side
+    # at its 0.44 um pitch, the strips keep metal spacing only at the via's own
+    # width (0.26 um).
+    if {$nf == 1 && $finger < 1.5} {
+        set bar [expr {$finger - 0.3}]
+        set gap [expr {-$bar}]
+        set strip 0.13
+    }
     set inset [expr {($finger - $bars * $bar - ($bars - 1) * $gap) / 2.0}]
     set drn_x1 [expr {$joiner_x2 + 0.4}]
     set drn_x2 [expr {$drn_x1 + $ws}]
@@ -320,7 +342,7 @@ proc mos {name x yrow side body {margin 0.3}} {
         if {$is_source} {
             set first 0
             set last [expr {2 * ($nf / 2)}]
-            paint_box m2 $x $y1 [expr {$x0 + $last * $pitch + 0.18}] $y2
+            paint_box m2 $x $y1 [expr {$x0 + $last * $pitch + $strip}] $y2
             if {$body eq "source"} {
                 set ring_x [expr {$bx1 + 0.265}]
                 via m2c [expr {$ring_x - 0.13}] [expr {$y1 + 0.09}] [expr {$ring_x + 0.13}] [expr {$y2 - 0.09}]
@@ -328,11 +350,11 @@ proc mos {name x yrow side body {margin 0.3}} {
         } else {
             set first 1
             set last $nf
-            paint_box m2 [expr {$x0 + $pitch - 0.18}] $y1 $drn_x2 $y2
+            paint_box m2 [expr {$x0 + $pitch - $strip}] $y1 $drn_x2 $y2
         }
         for {set i $first} {$i <= $last} {incr i 2} {
             set sx [expr {$x0 + $i * $pitch}]
-            paint_box m1 [expr {$sx - 0.18}] $y1 [expr {$sx + 0.18}] $y2
+            paint_box m1 [expr {$sx - $strip}] $y1 [expr {$sx + $strip}] $y2
             paint_box m2c [expr {$sx - 0.13}] [expr {$y1 + 0.09}] [expr {$sx + 0.13}] [expr {$y2 - 0.09}]
         }
     }
@@ -419,9 +441,9 @@ proc finger_max {names} {
     return [tcl::mathfunc::max {*}[lmap name $names {expr {double([lindex $size($name) 0]) / [lindex $size($name) 2]}}]]
 }
 set main_n {xcsn xsleepcg xsleepp}
-set cluster_n {xfastnn xcopynd xfastpn xcopypn xcopypsw}
+set cluster_n {xfastnn xcopynd xfastpn xcopypn xcopypsw xclampp}
 set main_p {xcsp xsleepn}
-set cluster_p {xfastnp xcopynp xcopynsw xfastpp xcopypd}
+set cluster_p {xfastnp xcopynp xcopynsw xfastpp xcopypd xclampn}
 set finger_p [finger_max [concat xcgp $main_p $cluster_p]]
 set dnw_margin 2.2
 
@@ -466,9 +488,9 @@ foreach name $main_p { set main_p_end [expr {$main_p_end + [mos_width $name -1 r
 # tracks run beyond the array's end, where no array pin comes down.
 set cluster_x [expr {max($main_n_end, $main_p_end) + 1.0}]
 set cluster_n_end $cluster_x
-foreach name $cluster_n { set cluster_n_end [expr {$cluster_n_end + [mos_width $name 1 rail] + $device_gap}] }
+foreach name $cluster_n { set cluster_n_end [expr {$cluster_n_end + [mos_width $name 1 [ring_of $name]] + $device_gap}] }
 set cluster_p_end $cluster_x
-foreach name $cluster_p { set cluster_p_end [expr {$cluster_p_end + [mos_width $name -1 rail] + $device_gap}] }
+foreach name $cluster_p { set cluster_p_end [expr {$cluster_p_end + [mos_width $name -1 [ring_of $name]] + $device_gap}] }
 set link_x [expr {max($cluster_n_end, $cluster_p_end, $array_x1 + $array_width) + 1.0}]
 
 # BOTTOM MIM ROW
@@ -499,7 +521,7 @@ foreach name $main_n {
 }
 set x $cluster_x
 foreach name $cluster_n {
-    set dev($name) [mos $name $x $yrow_n 1 rail]
+    set dev($name) [mos $name $x $yrow_n 1 [ring_of $name]]
     set x [expr {[dict get $dev($name) right] + $device_gap}]
 }
 set row_n_end $x
@@ -537,7 +559,7 @@ foreach unit $array_units {
 # The same order as channel N, counted down from the row.
 set tracks_p {
     gate_csp 0.6 gate_csn 0.6 copy_csn 0.6 copy_csp 0.6 copy_np_source 0.6
-    vdd 2.0 d_cgp 1.5 d_csp 2.0 rail_csn 2.0}
+    vdd 2.0 vss 0.6 d_cgp 1.5 d_csp 2.0 rail_csn 2.0}
 set channel_p_depth [channel depth_only 0 1 $landing $tracks_p]
 set channel_p_edge [expr {$ring_y2 + 0.3 + $channel_p_depth}]
 channel chan_p $channel_p_edge -1 $landing $tracks_p
@@ -552,7 +574,7 @@ foreach name $main_p {
 }
 set x $cluster_x
 foreach name $cluster_p {
-    set dev($name) [mos $name $x $yrow_p -1 rail]
+    set dev($name) [mos $name $x $yrow_p -1 [ring_of $name]]
     set x [expr {[dict get $dev($name) right] + $device_gap}]
 }
 set row_p_end $x
@@ -608,6 +630,7 @@ set wiring_n {
     xfastpn  gate_csp copy_csp fast
     xcopypn  copy_pn_source copy_csp vb_csn
     xcopypsw vss copy_pn_source fast
+    xclampp  vdd gate_csp bias_en
 }
 foreach {name source drain gate} $wiring_n {
     set d $dev($name)
@@ -630,6 +653,7 @@ set wiring_p {
     xcopynsw vdd copy_np_source fast_b
     xfastpp  gate_csp copy_csp fast_b
     xcopypd  vdd copy_csp copy_csp
+    xclampn  vss gate_csn bias_en_b
 }
 foreach {name source drain gate} $wiring_p {
     set d $dev($name)
@@ -718,11 +742,15 @@ m4_pin gate_p gate_csp $x1 $x2 [expr {$y1 + 0.6}]
 lassign [top_plate $cdcgp] x1 y1 x2 y2
 m4_pin gate_p vb_cgp [expr {$x1 + 0.5}] [expr {$x1 + 1.5}] [expr {$y1 + 0.6}]
 
-# cdcgp's bottom plate turns under the MIM row to the vss column at the right edge
+# cdcgp's bottom plate turns under the MIM row to the vss column at the right
+# edge, which feeds the vss tracks of both row channels
 lassign [bottom_strip $cdcgp] x1 y1 x2 y2
 paint_box m4 $x1 [expr {$mim_y - 1.2}] $x2 [expr {$y1 + 0.6}]
 paint_box m4 $x1 [expr {$mim_y - 1.2}] [expr {$vss_x + 0.6}] [expr {$mim_y - 0.4}]
 m4_pin chan_n vss $vss_x [expr {$vss_x + 0.6}] [expr {$mim_y - 0.4}]
+lassign [track_span chan_p vss] t1 t2
+via via3 [expr {$vss_x + 0.1}] [expr {$t1 + 0.1}] [expr {$vss_x + 0.5}] [expr {$t2 - 0.1}]
+attach chan_p vss $vss_x [expr {$vss_x + 0.6}]
 
 # gate resistors: the end near the channel goes to the CS gate, the far end to its bias line
 proc gate_res_pins {bounds name near far direction} {
