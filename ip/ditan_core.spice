@@ -70,6 +70,12 @@ xccsp rf_in gate_csp sky130_fd_pr__cap_mim_m3_1 w=60 l=80 $ 9.6 pF against 0.57 
 xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kohm, tau near 120 ns, so the X step at wake cannot pull the gate below vss
 xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 15 kohm, tau near 140 ns with the 9.6 pF MIM, so the gate settles by ready
 
+* ASLEEP GATE CLAMPS
+* While asleep X can move by up to 1 V (an uncharged coupling capacitor charging up), and the
+* coupling MIMs carry that step onto the CS gates through their 30 and 14 kohm gate resistors.
+xclampp gate_csp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ on asleep, holds the CS pMOS gate at vdd
+xclampn gate_csn bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ on asleep, holds the CS nMOS gate at vss
+
 * FAST CHARGE
 * While fast is high each CS gate is held by a local replica of its own bias instead of by its
 * bias line. X still moves by up to 1 V at that time, and the coupling MIMs would push that
@@ -88,30 +94,5 @@ xfastnn copy_csn fast gate_csn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 a
 xfastnp copy_csn fast_b gate_csn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
 xfastpn copy_csp fast gate_csp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ small, the replica sets the level and the gate only needs tens of ns
 xfastpp copy_csp fast_b gate_csp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, the replica sets the level and the gate only needs tens of ns
-
-* WIRE LOADS
-cw_rf_in rf_in vss 20f $ wire estimate
-cw_d_cgn d_cgn vss 10f $ wire estimate
-cw_d_cgp d_cgp vss 10f $ wire estimate
-cw_d_csn d_csn vss 10f $ wire estimate
-cw_d_csp d_csp vss 10f $ wire estimate
-cw_gate_csn gate_csn vss 5f $ wire estimate
-cw_gate_csp gate_csp vss 5f $ wire estimate
-cw_rail_cgp rail_cgp vss 5f $ wire estimate
-cw_rail_csn rail_csn vss 5f $ wire estimate
-cw_rail_csp rail_csp vss 5f $ wire estimate
-cw_copy_csn copy_csn vss 5f $ wire estimate
-cw_copy_csp copy_csp vss 5f $ wire estimate
-cw_copy_pn_source copy_pn_source vss 2f $ wire estimate
-cw_copy_np_source copy_np_source vss 2f $ wire estimate
-
-* WELL JUNCTIONS
-* Estimates from the wells the drawn devices will need (each device plus 1.5 um all round),
-* to be dropped once the core is drawn, because the extraction carries them. They are
-* capacitors at the working bias, taken from the kit's junction data: the kit's well diodes
-* carry a series resistance near 1e-9 ohm that gave tens of uA of false DC current in ngspice.
-* The deep n-well sits on vdd, so its junction to the substrate loads only the supply.
-cwell_cgn rf_in vdd 84f $ isolated p-well of xcgn on X over the deep n-well, 243 um2 and 62.6 um at 1 V reverse
-cwell_cgp rf_in vss 65f $ n-well of xcgp on X to the substrate, 412 um2 and 86.4 um at 0.8 V reverse
 
 .ends ditan_core
