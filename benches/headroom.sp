@@ -4,15 +4,33 @@ rsrc src ext 50
 .include benches/include/pin.spice
 .include benches/include/awake.spice
 
+* CORE PROBES
+* The drawn core is simulated as its extraction, whose devices are renumbered and split by finger,
+* so each core device is copied here at its schematic size with its terminals held at the core's own
+* node voltages. The copies draw nothing from the core, because the sources only sense its nets.
+ecgn_d cgn_d 0 xdut.d_cgn 0 1
+ecgn_g cgn_g 0 xdut.vb_cgn 0 1
+ecgn_s cgn_s 0 rf_in 0 1
+xprobe_cgn cgn_d cgn_g cgn_s cgn_s sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6
+ecgp_d cgp_d 0 xdut.d_cgp 0 1
+ecgp_g cgp_g 0 xdut.vb_cgp 0 1
+xprobe_cgp cgp_d cgp_g cgn_s cgn_s sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=317.4 ps=317.4
+ecsn_d csn_d 0 xdut.d_csn 0 1
+ecsn_g csn_g 0 xdut.xcore.gate_csn 0 1
+xprobe_csn csn_d csn_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6
+ecsp_d csp_d 0 xdut.d_csp 0 1
+ecsp_g csp_g 0 xdut.xcore.gate_csp 0 1
+xprobe_csp csp_d csp_g vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=27 ad=78.3 as=78.3 pd=285.7 ps=285.7
+
 .control
 set num_threads=1
 op
 
 * SIGNAL PATH
-let cg_n = abs(@m.xdut.xcore.xcgn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcgn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let cg_p = abs(@m.xdut.xcore.xcgp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcgp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cs_n = abs(@m.xdut.xcore.xcsn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let cs_p = abs(@m.xdut.xcore.xcsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcsp.msky130_fd_pr__pfet_01v8[vdsat])
+let cg_n = abs(@m.xprobe_cgn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xprobe_cgn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cg_p = abs(@m.xprobe_cgp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_cgp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cs_n = abs(@m.xprobe_csn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xprobe_csn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cs_p = abs(@m.xprobe_csp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_csp.msky130_fd_pr__pfet_01v8[vdsat])
 let follower_p = abs(@m.xdut.xbuf_p.xfollow.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf_p.xfollow.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let follower_n = abs(@m.xdut.xbuf_n.xfollow.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbuf_n.xfollow.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let tail_p = abs(@m.xdut.xbuf_p.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf_p.xtail.msky130_fd_pr__nfet_01v8[vdsat])

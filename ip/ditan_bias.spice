@@ -27,7 +27,7 @@ xmn_sinkref sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad
 xmn_topref top_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64 $ copies sink_gate into the top line
 xmp_topdiode top_gate top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64 $ weak inversion, low Vdsat for the sources
 xmn_sink_off sink_gate bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ minimum, only holds a gate line
-xmp_top_off top_gate bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ minimum, only holds a gate line
+xmp_top_off top_gate bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ L 0.25 to leak little into the line awake, and wide, so the sleep edge through the top kick MIM cannot lift the line far above vdd
 cw_sink_gate sink_gate vss 5f $ wire estimate
 cw_top_gate top_gate vss 5f $ wire estimate
 
@@ -81,6 +81,7 @@ xr_cspshift csp_raw csp_drain vss sky130_fd_pr__res_high_po w=0.35 l=17 $ lifts 
 xmp_cspsrc csp_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=8 ad=14.5 as=14.5 pd=54.64 ps=54.64 $ 13 uA shift current
 xmp_csp_boost vss csp_drain csp_raw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ off once the shift is under Vt
 cw_csp_drain csp_drain vss 5f $ wire estimate
+xmp_cspdrain_off csp_drain bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ holds the floating replica drain at vdd asleep, or the sink kick lifts it 0.5 V above vdd at wake
 cw_csp_raw csp_raw vss 5f $ wire estimate
 
 * FOLLOWER TAIL CURRENT
