@@ -46,7 +46,7 @@ wake: sequencer
 # MISMATCH
 # 200 fixed-seed samples of the balance bench at tt and ss_cold, outside CI.
 mismatch: sequencer
-	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples 200 -j 4 --out build/mismatch
+	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples 200 -j 2 --out build/mismatch
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch/spec/balance
 
 # CROSSINGS
@@ -87,6 +87,7 @@ clean:
 
 # NOISE BREAKDOWN
 # F - 1 by device group at one corner: make noise-breakdown CORNER=ss_hot [BREAKDOWN_CORNERS=work/explore.toml]
+# It runs on the schematics, because the groups are found by instance name and the extracted core renumbers its devices.
 CORNER ?= tt
 BREAKDOWN_CORNERS ?= signoff/ditan.limits.toml
 BREAKDOWN := build/noise_breakdown
@@ -94,5 +95,5 @@ BREAKDOWN := build/noise_breakdown
 .PHONY: noise-breakdown
 noise-breakdown:
 	$(PYTHON) scripts/noise_breakdown.py config $(BREAKDOWN_CORNERS) $(BREAKDOWN)/noise_breakdown.toml
-	signoff sim $(BREAKDOWN)/noise_breakdown.toml noise_breakdown --corner $(CORNER) --out $(BREAKDOWN)/runs
+	signoff sim $(BREAKDOWN)/noise_breakdown.toml noise_breakdown --corner $(CORNER) --schematic --out $(BREAKDOWN)/runs
 	@cat $(BREAKDOWN)/runs/spec/noise_breakdown/$(CORNER)/noise_breakdown.md
