@@ -120,9 +120,9 @@ cw_sf_base sf_base vss 2f $ wire estimate
 * The CG gate lines have no local capacitor, because the core decoupling closes the filter.
 xrf_cgn cgn_gated vb_cgn vss sky130_fd_pr__res_high_po w=0.35 l=2 $ short, the core decoupling closes the filter
 xrf_cgp cgp_gated vb_cgp vss sky130_fd_pr__res_high_po w=0.35 l=2 $ short, the core decoupling closes the filter
-xrf_csn csn_raw vb_csn vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, corner near 16 MHz with xcf_csn
+xrf_csn csn_raw vb_csn vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 2 kohm, so the CS nMOS gate settles after fast within its own time constant; the gate resistor and MIM filter the rest
 xcf_csn vb_csn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xrf_csp csp_raw vb_csp vss sky130_fd_pr__res_high_po w=0.35 l=10 $ about 10 kohm, corner near 16 MHz with xcf_csp
+xrf_csp csp_raw vb_csp vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 2 kohm, so the CS pMOS gate settles after fast within its own time constant; the gate resistor and MIM filter the rest
 xcf_csp vb_csp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xrf_sf sf_raw vb_sf vss sky130_fd_pr__res_high_po w=0.35 l=1.3 $ about 2 kohm, corner near 20 MHz with xcf_sf
 xcf_sf vb_sf vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, holds vb_sf against the follower gates while fast is high

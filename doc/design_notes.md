@@ -38,6 +38,38 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **pfet_01v8 at L 0.15 leaks about 90 nA/um at ff_hot, against 1.8 pA/um at L 0.25** (an .op of 10 um devices at Vsg = 0). Every pMOS of ditan_control and ditan_startup that is off asleep is at L 0.25 or more, and ditan_control adds 1.4 nA asleep at ff_hot.
 - **A 2 ns en gap never reached the enable lines at ss_cold.** The control buffers swallow it, so a gap case timed from the enable line had no edge to start from and the bench refused it. Gap cases are timed from en at the control input, on vccd.
 
+## Corners step: core, buffer and bias
+
+The second core moves more of the CS gm into an L 0.18 LVT CS nMOS, shortens the CG nMOS to L 0.18 and raises the loads (unit res_high_po of about 2.23 kohm, R_CG four units on the nMOS side and five on the pMOS side, R_CS 13 units on each). The failures met on the way:
+
+- **Kit well diodes give false DC current.** The kit's sky130_fd_pr__model__parasitic__diode_pw2dn (and _ps2dn) carry a series resistance of about 1e-9 ohm (rs = 900e-12 scaled by the area). With both terminals far from ground, ngspice solved the diode current to within 2^-14 A only: 61 uA in a DC sweep of 0 to 2.2 V reverse, 28 uA of false current through the CG nMOS p-well junction asleep at ff_hot, and a whole-circuit operating point that would not converge at ff_hot with the follower well diode on a floating out. The well junctions became capacitors at the working bias, taken from the kit's junction data (pw2dn 0.273 fF/um2 and 0.29 fF/um at 1 V reverse, measured with .ac on the kit model; n-well 0.092 fF/um2 and 0.58 fF/um at zero bias from the kit's ps2nw card).
+- **Follower gates driven to -0.76 V at every wake (first circuit too).** Asleep the CG pMOS drain and the CS pMOS drain float near vdd and are pulled to their rails when bias_en rises, so the summing MIMs throw each follower gate about 1 V below vss before fast starts. The follower then sees 2.7 V from gate to drain at ff_hot. Asleep the follower gates and vb_sf now sit at vdd (pMOS pull-ups in place of the pull-downs), and the level replica is opened by a switch at its foot so the pulled-up vb_sf draws nothing; the wake step now takes the gates down from vdd._hot)
+- **A pull-down on out asleep added 3 uA of sleep current.** With out at vss the wider LVT follower (200/0.15, gate at 0 V, 1.98 V across it) leaks about 1.5 uA at ff_hot; floating, out settles where the follower and tail leakages meet. The pull-down was removed.
+- **CS nMOS gate-drain 2.11 V at wake from X at vdd, ff_hot (R7).** bias_en wakes the CG stack about 85 ns before fast, X falls about 0.3 V in that time, and the coupling MIM pushes 20 uA through the gate resistor, so the gate sat 0.1 V below vss with the drain at vdd. The coupling MIM went back to 4 pF and the gate resistor from 40 to 31 kohm (tau 124 ns): 1.985 V.
+- **CG pMOS in triode at ff, 105 C, 1.62 V, low resistors (k10 sizes, -29 mV).** With R_CG about 560 ohm on both sides the stack drop left the pMOS too little Vsd; a 20 percent wider pMOS bought only 12 mV, because its Vdsat at L 0.35 barely moves. The pMOS load became five units (about 450 ohm) against four on the nMOS side, which also raised S11 at ss_hot from -7.70 to -8.4 dB (the pMOS gds no longer divides the input conductance). Cost 0.09 dB of NF at ss_hot (equal loads: 4.51 dB, S11 -7.63 dB, CG top source short of headroom).
+- **X placed at a fixed share of vdd.** The replica divider held X near 0.53 vdd, but the ideal X (equal CG margins) moved only about 0.45 V per volt of supply, and the CG top source current rose 20 percent from 1.62 to 1.98 V, so the nMOS margin fell to 33 mV at ff_hot while the pMOS had 176 mV. The reference and its pMOS mirrors went to L 2 (reference supply sensitivity 11 to 6 percent), the CG top source got a line of its own in deep weak inversion, and the divider was re-ratioed: every CG margin is now 75 mV or more.
+- **CG top source at 9 to 24 mV (xmp_cgtop).** At 1.62 V the top source has 0.16 V across it; in moderate inversion its Vdsat was 0.16 V. Widening it on top_gate put 37 pF on that line, which then took 800 ns to settle at wake. It now sits on its own diode line (xmp_cgtopdiode, xmn_cgtopref) at about 0.1 uA per square.
+- **Follower-level source in triode at 1.62 V (xmp_sfsrc, -17 to -34 mV).** vb_sf sat at 1.44 V. An LVT foot diode in the level replica lowers vb_sf and the follower outputs by about 0.1 V; all margins are now 51 mV or more.
+- **vb_sf dragged by the follower gates.** While fast ties the gates to vb_sf, the drains move by hundreds of mV and their charge pulled vb_sf 70 to 100 mV low at the end of fast, with a 500 ns recovery through the weak replica. The level replica now runs at 32 uA through 2 kohm into 4 pF, and the follower gate resistor is 31 kohm (100 ns with 3.2 pF).
+- **CS gate bias lines settle slowly after fast.** The CS replicas' shift resistors (43 and 105 kohm) made vb_csp and vb_csn high-impedance, so the CS gates still moved 10 to 17 mV 1 us after ready. The resistors are 2.5 times smaller with matching currents.
+- **Power 22.8 mW at tt with low resistors (op).** The constant-gm reference is strongly inverted: its current rises 28 percent with low resistors, against 17.6 percent for 1/R. The followers now take a PTAT current from two weak-inversion nMOS four times apart in density over a res_high_po (ptat cell), which rises only as 1/R (+18.6 percent) and holds its share hot. A non-degenerated tail from an R-independent mu Vov^2 current was tried: +6 percent with low resistors, but 17 percent less current at ss_hot and +0.08 dB NF there, so it was dropped. The CS pMOS current moved to the CS nMOS (2.7 to 1.9 mA at tt): 17.8 mW at tt, 21.9 mW at tt_low.
+- **PTAT current for the CG stack broke the balance.** Taking the CG sink and top from the PTAT line made the stack current track 1/R, but the imbalance spread over the corners grew from 0.8 to 1.5 dB (ff vs ss), so the CG stack stays on the constant-gm reference.
+- **Gate-drain stress beyond R7.** Waking from X at 0 V at ss, -40 C, 1.98 V, X rising throws the CS pMOS gate 0.35 V above vdd before fast while its drain sits at vss: 2.33 V gate to drain (xccsp 9.6 pF through 15 kohm). Not mended; the gate is only held from the moment fast rises. After the second wake the CS-side follower gate reaches 2.27 V (0.29 V above vdd, drain-to-body of the fast-switch nMOS).
+
+## Core layout
+
+The core is drawn by `layout/ditan_core.tcl` on the kit's generators (`make layout`). It measures 157.3 x 239.3 um (37,680 um2) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The extraction puts 782 fF on rf_in, of which 588 fF is the metal4 over metal3 inside the two coupling MIMs, in parallel with them. Asleep, the core alone loads X with 1.19 to 1.45 pF over the corners extracted, against 0.82 to 1.07 pF on the schematic without its wire and well estimates (`core_input` bench). The extra 0.34 pF is about twice the dropped estimates (169 fF). Most of the rest is the coupling MIMs' bottom plate to the substrate (about 165 fF on the CS gates, seen at X almost whole through the MIMs) and about 98 fF of CG drain-to-source metal. The drawn wells are smaller than estimated (isolated p-well 156 um2 against 243 um2, CG pMOS n-well 254 um2 against 412 um2).
+
+- **rf_in shorted to vss and vdd on the first extraction.** The generator's metal1 on the left side of a guard ring runs to the ring's corner, and the rail overlapped it on the two CG devices whose rings sit on rf_in. A ring on a signal net is now placed 0.6 um farther from its rail.
+- **Both gate resistors open.** A 0.5 um metal4 pin leaves no room for a legal via3, and Magic drops the cut without a warning. Every pin is at least 0.6 um wide.
+- **met1.1 and mcon.2 at ring corners, in both decks.** The generator draws a metal1 notch and close contacts where a left-side via row meets a top or bottom one. Rail-tied rings get metal1 on their rail side only, and only a ring tied to the source gets the left side.
+- **Contact spacing on painted tap rings.** Contacts of touching sides came closer than their spacing. The side contacts stop 0.2 um short of the corners.
+- **Broken devices with `units microns`.** The generators drew contacts over the gates. The script keeps the default units with `snap internal` and puts every coordinate on a 0.005 um grid.
+- **MIMs clamped to 30 um.** The MIM generator silently clamps w and l, so the script passes wmax and lmax of 100 to draw the schematic's MIMs whole.
+- **Fingers of 9 um for a 270/27 device.** Tcl integer division truncated the finger width. It is computed in floating point.
+- **A 1 um single-finger nMOS failed metal spacing.** Source and drain via rows had no room. A single finger under 1.5 um now gets both bars over the whole finger and metal only as wide as the via.
+- **An area row alone was refused.** A kind-analog configuration needs a row measured by a bench, so the core's own row is its input capacitance asleep (`core_input`), and the area is a goal.
+
 ## Control nets
 
 - **vccd ripple on the bias lines.** bias_en sat at vccd through its buf_4 and drove the bias's kick MIM and the core's sleep-switch gates, so vccd ripple reached out_p - out_n at -28 dB at 25 MHz and -42 dB at 100 MHz (supply bench on the first wiring). ditan_control re-buffers bias_en, start and fast on vdd and derives both complements there. It takes only the sequencer outputs that are low asleep, so no vdd pMOS sees a vccd-level gate asleep, and its input pMOS are at L 0.5 so that a 1.62 V high holds them off at vdd 1.98 V. The supply bench now reads -145 dB or lower at every corner and crossing, from gate coupling alone, because the bench has no substrate model.
