@@ -19,5 +19,6 @@ ac lin 1 500e6 500e6
 let cin = -imag(i(vrf)) / (2 * pi * 500e6)
 let cin_pf = cin * 1e12
 echo "cin_pf = $&cin_pf"
+rusage time
 .endc
 .end

@@ -23,27 +23,34 @@ The amplifier uses complementary noise cancelling. An nMOS common-gate (CG) devi
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (which runs `make check` and so `signoff run signoff/ditan.toml`) on a clean clone of commit 8fe4e3f on 2026-12-23, with an empty HOME and the shared lock beside it, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The worst corner is given, with the typical value beside it.
+Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, and every bench simulates its C-only extraction in place of its schematic. The figures below come from `signoff run signoff/ditan.toml` and `signoff sim signoff/ditan.toml wake` on 2026-12-23 at commits 0d5c50f (every row but the wake rows) and 2948920 (the wake rows, after two bias filter resistors changed; small-signal figures were rerun at tt and ss_hot and did not move), with the worst corner and the typical value. The clean-clone CI run named under CI time repeats them. There is no model yet.
 
-| Row | Limit | Worst (corner) | tt | Status |
-|---|---|---|---|---|
-| Gain, rf_in to out_p - out_n, 50 to 860 MHz | >= 12 dB | 13.95 dB (ss_cold) | 15.29 dB | met |
-| Noise figure, 100 to 860 MHz, source at 290 K | <= 5 dB | 5.33 dB (ss_hot) | 4.22 dB | missed at ss_hot, pending |
-| S11, 50 to 860 MHz | <= -7 dB | -9.27 dB (ss_cold) | -11.61 dB | met |
-| Output imbalance at 500 MHz, 30 mismatch samples | <= 1.5 dB | 1.43 dB (ss_cold) | 0.44 dB | met |
-| Active power | <= 22 mW | | 18.41 mW | met |
-| Sleep current, both supplies, clock running | <= 5 uA | 0.59 uA (ff_hot) | 0.17 uA | met |
-| Input 1 dB compression at 500 MHz (stretch) | >= -12 dBm | | -4.65 dBm | met |
-| Bias start-up settling | <= 500 ns | 45.9 ns (ss_cold) | 21.7 ns | met |
-| Reference current after start-up | >= 10 uA | 35.1 uA (ss_cold) | 57.0 uA | met |
-| Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.41 (ss_hot) | 1.57 | met |
-| Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 14.25 dB (ss_cold) | 15.53 dB | met |
-| en rising to ready rising | <= 1000 ns | 801.7 ns (ss_cold) | 800.9 ns | met |
-| Gain at ready against its settled value | <= 1 dB | 0.40 dB (ss_cold) | 0.07 dB | met |
-| Gain with bias_en held low (own row) | <= -20 dB | | -40.6 dB | met |
-| Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 39.4 mV (ss_hot) | 93.9 mV | missed, stretch |
+| Row | Limit | Worst (corner) | tt | Source | Status |
+|---|---|---|---|---|---|
+| Gain, rf_in to out_p - out_n, 50 to 860 MHz | >= 12 dB | 15.44 dB (ss_cold) | 16.53 dB | extracted core | met |
+| Noise figure, 100 to 860 MHz, source at 290 K | <= 5 dB | 4.76 dB (ss_hot) | 3.63 dB | extracted core | met |
+| S11, 50 to 860 MHz | <= -7 dB | -7.76 dB (ss_hot) | -9.75 dB | extracted core | met |
+| Output imbalance at 500 MHz, 30 mismatch samples | <= 1.5 dB | 1.01 dB (ss_cold) | | extracted core | met |
+| Active power | <= 22 mW | | 17.83 mW | extracted core | met |
+| Sleep current, both supplies, clock running, by en and by rst_n | <= 5 uA | 1.60 uA (ff_hot) | | extracted core | met |
+| Input 1 dB compression at 500 MHz (stretch) | >= -12 dBm | | -8.18 dBm | extracted core | met |
+| Bias start-up settling, gaps of 2, 5 and 40 ns included | <= 500 ns | 91.5 ns (ss_hot) | 71.0 ns | schematic (bias alone) | met |
+| Reference current after start-up | >= 10 uA | 32.2 uA (ss_cold) | 49.1 uA | schematic (bias alone) | met |
+| Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.42 (ss_hot) | 1.57 | extracted core | met |
+| Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 16.12 dB (ss_cold) | 16.99 dB | extracted core | met |
+| en rising to ready rising | <= 1000 ns | 801.7 ns (ss_cold) | 800.9 ns | extracted core | met |
+| Gain at ready against its settled value | <= 1 dB | 0.71 dB (ss_cold) | | extracted core | met |
+| Gain with bias_en held low (own row) | <= -20 dB | | -35.2 dB | extracted core | met |
+| vccd to output transfer, 25 to 100 MHz (own row) | <= -50 dB | -158.4 dB (ss_hot) | | extracted core | met |
+| Output common mode at ready against settled (own row) | <= 20 mV | 34.2 mV (ss_hot) | 12.9 mV | extracted core | missed, pending |
+| Differential output at ready against settled (own row) | <= 10 mV | 61.3 mV (ss_cold) | | extracted core | missed, pending |
+| Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 75.7 mV (ff_hot) | 162.9 mV | extracted core | met |
+| Core input capacitance asleep (`signoff/ditan_core.toml`) | <= 2 pF | 1.45 pF (ss_cold) | | extracted core | met |
+| Core area (`signoff/ditan_core.toml`) | goal 60,000 um2 | 37,680 um2 | | drawn core | met |
 
-The model, the sequencer's testbench, reset test and flow, the core layout and the planted faults are not built yet, so their rows are not measured. `signoff/pending` lists each of them and each missed row with its best figure, and `make check` prints that list after the sign-off run.
+`signoff/ditan_crossings.toml` holds the crossings where a case once failed: NF at ff, 105 C, 1.62 V, low resistors (4.66 dB); power at tt with low resistors (21.84 mW); headroom at ss, 1.62 V, low resistors, cold and hot (50.8 and 82.8 mV); and the whole circuit with vdd and vccd apart when cold. The crossing table, the 200-sample mismatch record, the noise breakdowns and the device-voltage record are in `doc/design_notes.md`. The core passes DRC in both decks and LVS in `signoff run signoff/ditan_core.toml`.
+
+The real-number model, the sequencer's testbench, reset test and flow, the datasheet and the model and logic faults are not built yet. `signoff/pending` lists each of them and each missed row with its best figure, and `make check` prints that list after the sign-off runs.
 
 ## Sign-off
 
@@ -93,10 +100,13 @@ The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the w
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, and the two levels `ditan_analog` and `ditan` |
+| `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, `ditan_control` (control nets re-buffered on vdd), and the two levels `ditan_analog` and `ditan` |
+| `layout/` | the Magic script that draws `ditan_core` on the kit's generators (`make layout`, GDS in `build/layout/`, never committed) and the KLayout script that renders `doc/ditan_core.png` (`make layout-png`) |
 | `rtl/ditan_sequencer.sv` | the wake-up sequencer |
-| `scripts/` | the sequencer's synthesis script, the netlist mapper and the bench CPU-time report |
-| `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, and Python post-processing in `benches/post/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the scripts, and known-answer decks in `tests/cases/` that run each measure of `benches/measure/` on a circuit with a known figure |
-| `doc/` | the plan review table and the design notes |
+| `scripts/` | the sequencer's synthesis script, the netlist mapper, the bench CPU-time report, the noise breakdown, the mismatch summary and the device-voltage report |
+| `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, Python post-processing in `benches/post/`, and in `benches/corners/` the configurations that `make crossings` and `make device-voltages` run outside CI |
+| `signoff/` | the configurations (`ditan.toml` for the whole design, `ditan_core.toml` for the drawn core, `ditan_crossings.toml` for the crossings that once failed), the locked limits and the pending list |
+| `tests/` | unit tests of the scripts, known-answer decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the review table, the design notes with the crossing, mismatch, noise and device-voltage records, and the picture of the drawn core |
+
+Targets outside CI: `make crossings`, `make mismatch`, `make noise-breakdown CORNER=ss_hot` and `make device-voltages`.

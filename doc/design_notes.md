@@ -93,3 +93,81 @@ The core is drawn by `layout/ditan_core.tcl` on the kit's generators (`make layo
 - **Sequencer miscounted at ff_hot in the whole-circuit transient.** With a 0.5 ns step limit the counter's next state raced the gated clock, so start and fast ended after half their cycles and ready came 480 ns after en. A step limit of 0.3 ns or less gives the right sequence; the wake and power benches use 0.2 ns.
 - **Outputs of the sequencer read by its own logic.** Synthesis used the bias_en port net as the flops' reset and the clock-gate input, so the analog load on bias_en (sleep-switch gates and the bias's enable kicks) sat on an internal net of the logic. Every output now has its own sky130_fd_sc_hd__buf_4, added when the netlist is mapped to SPICE.
 - **RTL outputs unknown in simulation until the first wake.** The flops' asynchronous clear only acts on an edge in RTL simulation, and en held low from time zero gives none, so the count stayed unknown in an Icarus run. Every output is now gated with bias_en as well, so it is defined while asleep and drops with en at once.
+
+## Records
+
+### Crossings
+
+Every bench except the wake ran once at every crossing of the ranges that the locked corners do not hold, with the drawn core extracted (`make crossings`, which runs `signoff sim benches/corners/crossings.toml` on all of them; the wake was run by the same command with the bench named alone). NF is the highest over 100 to 860 MHz, S11 over 50 to 860 MHz, the imbalance is nominal at 500 MHz, start-up is the worst case of the startup bench, and power is the whole circuit awake. Every row of the specification holds at every crossing. Power is held to 22 mW at tt only. The 31.1 mW with vdd at 1.98 V and vccd at 1.62 V, ff, 105 C, comes from vdd alone and scales as the stack currents do.
+
+| crossing | gain dB | NF dB | S11 dB | imbalance dB | mu | headroom mV | start-up ns | sleep uA | power mW | ripple dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, low R | 15.65 | 3.07 | -10.73 | 0.22 | 1.61 | 50.8 | 83.0 | 0.14 | 13.55 | -159 |
+| ss, -40 C, 1.98 V, high R | 17.23 | 2.71 | -9.77 | 0.12 | 1.53 | 225.6 | 197.6 | 0.18 | 15.22 | -171 |
+| ss, -40 C, 1.98 V, low R | 17.12 | 2.73 | -11.59 | 0.49 | 1.70 | 212.5 | 171.3 | 0.18 | 21.59 | -163 |
+| ff, 105 C, 1.62 V, low R | 15.05 | 4.66 | -8.73 | 0.44 | 1.62 | 71.9 | 82.2 | 1.37 | 21.16 | -159 |
+| ff, 105 C, 1.98 V, high R | 16.40 | 4.40 | -8.22 | 0.20 | 1.53 | 110.0 | 65.6 | 1.59 | 22.14 | -165 |
+| ss, 105 C, 1.62 V, low R | 15.67 | 4.60 | -9.52 | 0.28 | 1.54 | 82.8 | 87.3 | 0.20 | 20.88 | -150 |
+| tt, 27 C, 1.8 V, low R | 16.46 | 3.62 | -10.68 | 0.41 | 1.66 | 153.4 | 70.2 | 0.17 | 21.84 | -163 |
+| tt, 27 C, 1.8 V, high R | 16.52 | 3.67 | -8.86 | 0.04 | 1.50 | 170.0 | 73.5 | 0.17 | 15.22 | -165 |
+| ff, 105 C, vdd 1.98 V, vccd 1.62 V, low R | 15.98 | 4.34 | -9.24 | 0.29 | 1.69 | 75.7 | 68.3 | 1.48 | 31.05 | -165 |
+| ff, 105 C, vdd 1.62 V, vccd 1.98 V, low R | 15.05 | 4.66 | -8.73 | 0.44 | 1.62 | 71.9 | 82.2 | 1.49 | 21.16 | -161 |
+| ss, -40 C, vdd 1.62 V, vccd 1.98 V, high R | 15.44 | 3.18 | -8.34 | 0.16 | 1.46 | 97.9 | 84.7 | 0.18 | 9.06 | -167 |
+| ss, -40 C, vdd 1.98 V, vccd 1.62 V, high R | 17.23 | 2.71 | -9.77 | 0.12 | 1.53 | 225.6 | 197.6 | 0.14 | 15.22 | -169 |
+
+The cases that failed once, on the first circuit or on the way, are rows of `signoff/ditan_crossings.toml`: NF at ff, 105 C, 1.62 V, low resistors (5.31 dB on the first circuit); power at tt with low resistors (22.4 mW); headroom at ss, 1.62 V, low resistors, cold and hot (2 mV and -32 mV on the follower-level source); the whole-circuit gain with vccd above vdd, cold (no settled gain after a 5 ns gap with the first start-up); and the output levels at ready with vdd above vccd, cold (119 mV and 78 mV on the first circuit). On the first circuit the sleep current stayed under 1.4 uA at every crossing and the start-up settled within 46 ns.
+
+### Mismatch
+
+`make mismatch` runs 200 fixed-seed samples of the balance bench at tt and ss_cold on the extracted core, and reads the signed imbalance (out_p over out_n in dB). Both corners are under 1.5 dB at the mean plus three sigma.
+
+| corner | samples | mean dB | sigma dB | worst dB | abs(mean) + 3 sigma dB |
+|---|---|---|---|---|---|
+| tt | 200 | 0.178 | 0.188 | 0.707 | 0.743 |
+| ss_cold | 200 | -0.149 | 0.375 | -1.008 | 1.273 |
+
+### Noise breakdown
+
+`make noise-breakdown CORNER=tt` and `CORNER=ss_hot` split F - 1 by device group. The groups are found by instance name, so the target runs on the schematics, where the drawn core has no wire or well loads. The extracted core reads 3.63 dB at tt and 4.76 dB at ss_hot at 860 MHz (noise bench), against 3.46 and 4.49 dB here.
+
+| group | 100 MHz | 500 MHz | 860 MHz |
+|---|---|---|---|
+| CS nMOS | 0.390 | 0.423 | 0.441 |
+| CS pMOS | 0.123 | 0.116 | 0.111 |
+| CG devices | 0.036 | 0.043 | 0.097 |
+| R_CG | 0.240 | 0.253 | 0.268 |
+| R_CS | 0.063 | 0.063 | 0.063 |
+| followers | 0.159 | 0.174 | 0.198 |
+| tails | 0.023 | 0.022 | 0.025 |
+| bias | 0.012 | 0.000 | 0.000 |
+| other | 0.071 | 0.016 | 0.015 |
+| total | 1.118 | 1.110 | 1.217 |
+| NF dB | 3.26 | 3.24 | 3.46 |
+
+| group | 100 MHz | 500 MHz | 860 MHz |
+|---|---|---|---|
+| CS nMOS | 0.560 | 0.609 | 0.633 |
+| CS pMOS | 0.180 | 0.169 | 0.165 |
+| CG devices | 0.105 | 0.116 | 0.202 |
+| R_CG | 0.309 | 0.326 | 0.350 |
+| R_CS | 0.089 | 0.089 | 0.090 |
+| followers | 0.234 | 0.261 | 0.315 |
+| tails | 0.033 | 0.034 | 0.041 |
+| bias | 0.017 | 0.001 | 0.000 |
+| other | 0.062 | 0.021 | 0.020 |
+| total | 1.589 | 1.625 | 1.815 |
+| NF dB | 4.13 | 4.19 | 4.49 |
+
+The first table is tt, the second ss_hot. The CS nMOS is the largest term at every frequency, followed by R_CG and the followers. The CG devices rise at 860 MHz, where the null fails as the CS and CG paths' phases part.
+
+### Device voltages
+
+`make device-voltages` runs the wake bench at ff_hot with every analog node saved and prints the largest voltage across any two terminals of each kit device, over the wakes from X at 0 V and at vdd, the sleep and the 5 ns gap. The thin-oxide MOS devices are held to 1.98 V. Poly resistors and MIMs are listed without a rating. The first circuit reached 2.74 V (the follower gate-drain, gates thrown to -0.76 V at every wake), and 57 MOS devices went over 1.98 V for some nanoseconds.
+
+- The follower gates and vb_sf now rest at vdd asleep, so the wake step takes them down from vdd (the followers now see at most 1.32 V, against 2.74 V).
+- The CS gates are held at their rails asleep by small switches in the core, so X charging an empty 1 nF no longer lifts the CS pMOS gate 0.5 V above vdd (the CS pMOS gate-drain peak fell from 2.52 to 2.10 V).
+- The top line's sleep pull-up is wider, and the CS pMOS replica drain is held at vdd asleep, so the enable edges through the kick MIMs no longer lift those nodes to 2.4 to 2.5 V.
+- The start-up's start_top node, at about 1 fF, swung to -1.1 V at each wake and put 3.1 V across the start switch. A 35 fF MIM now holds it.
+
+With these the largest MOS voltage is 2.37 V (xmn_cgsink drain-source, as the sink line is kicked at wake), and 83 MOS devices still exceed 1.98 V briefly at the enable edges, mostly bias mirrors, the fast-charge switches and the control inverters. This stays open in `signoff/pending`.
+
