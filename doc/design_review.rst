@@ -81,7 +81,7 @@ The plan was reviewed on paper before design work, by readers who had only the s
      - About 37 pF of MIM does not fit 0.03 mm2.
      - minor
      - Area budget restated at 0.05 mm2.
-     - The core layout, which does not exist yet.
+     - The drawn core, 37,680 um2 (goal in ``signoff/ditan_core.toml``).
    * - 15
      - A low pulse on en shorter than a clock cycle, or of two cycles, leaves the count at 18, so ready rises again at once with the bias still off.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed on paper before design work, by readers who had only the s
      - At ss, -40 C, 1.62 V with low resistors the constant-gm current rises about 1.35 times, and the CG gate generators run out of room.
      - serious
      - The CG pair is budgeted at that crossing, and headroom, gain and balance are run there before the core is drawn.
-     - The crossings run before the corners close. Does not exist yet.
+     - The crossings run (``make crossings``, table in the design notes) and the headroom rows of ``signoff/ditan_crossings.toml``.
 
 The first circuit was then read again with short runs of its own benches and of independent decks at the locked corners and the crossings, and the revised plan went through one more reading. The cases below come from that pass. R1 to R8 are the repairs carried into the corners step.
 
@@ -128,7 +128,7 @@ The first circuit was then read again with short runs of its own benches and of 
      - At ready the output DC levels were up to 108 mV (common mode) and 39 mV (differential) from their settled values at ss, -40 C, 1.98 V, because the follower gates relax through 150 kohm and 2 pF after fast ends.
      - minor
      - A shorter follower-gate time constant after fast, and vb_sf settled by ready.
-     - ``wake`` bench, own rows ``ready_common_mode`` (20 mV) and ``ready_differential`` (10 mV), at every corner.
+     - ``wake`` bench, own rows ``ready_common_mode`` (20 mV) and ``ready_differential`` (10 mV), at every corner. Still missed (34 mV and 61 mV) and listed as pending.
    * - R6
      - The noise and gain sweeps ended at 841 and 849 MHz, short of the band edge.
      - minor
@@ -137,8 +137,8 @@ The first circuit was then read again with short runs of its own benches and of 
    * - R7
      - Waking from X at vdd at ff_hot, the CS nMOS gate-drain voltage reached 2.08 V, over what the 1.8 V devices take.
      - minor
-     - See the device-voltage record in the design notes.
-     - A wake run at ff_hot with the 1 nF at 0 V and at vdd, outside CI, recorded in the design notes.
+     - Follower gates and vb_sf rest at vdd asleep, the CS gates are clamped to their rails asleep, the top line's sleep pull-up is wider, and the start-up's mid-node is held by a MIM. The largest MOS voltage fell from 2.74 V to 2.37 V, but 83 devices still pass 1.98 V for a few ns at the enable edges.
+     - ``make device-voltages`` at ff_hot, outside CI, recorded in the design notes. Listed as pending.
    * - R8
      - With the clock gate enabled by en alone, rst_n low with en high would clock every flop asleep, about 8 uA at ff_hot.
      - serious

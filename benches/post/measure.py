@@ -65,16 +65,21 @@ def crossing(time, value, level, rising=True, after=0.0):
 
 # TONE AMPLITUDE
 
-def tone_amplitude(time, value, frequency, start, periods, points_per_period=64):
-    """Amplitude of one tone over whole periods from `start`, with a straight-line trend removed."""
+def tone_window(time, value, frequency, start, periods, points_per_period=64):
+    """Samples of a waveform on an even grid over whole periods of a tone from `start`, and the grid."""
     if periods < 1:
-        raise MeasureError("a tone needs at least one period")
+        raise MeasureError("a window needs at least one period")
     stop = start + periods / frequency
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
     count = int(periods * points_per_period)
     grid = start + np.arange(count) / (points_per_period * frequency)
-    samples = np.interp(grid, time, value)
+    return grid, np.interp(grid, time, value)
+
+
+def tone_amplitude(time, value, frequency, start, periods, points_per_period=64):
+    """Amplitude of one tone over whole periods from `start`, with a straight-line trend removed."""
+    grid, samples = tone_window(time, value, frequency, start, periods, points_per_period)
     trend = np.polyfit(grid - start, samples, 1)
     samples = samples - np.polyval(trend, grid - start)
     phase = 2 * math.pi * frequency * (grid - start)
@@ -85,14 +90,8 @@ def tone_amplitude(time, value, frequency, start, periods, points_per_period=64)
 
 def mean_level(time, value, frequency, start, periods, points_per_period=64):
     """Mean of a waveform over whole periods of a tone from `start`, so the tone itself averages out."""
-    if periods < 1:
-        raise MeasureError("a level needs at least one period")
-    stop = start + periods / frequency
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
-    count = int(periods * points_per_period)
-    grid = start + np.arange(count) / (points_per_period * frequency)
-    return float(np.mean(np.interp(grid, time, value)))
+    _, samples = tone_window(time, value, frequency, start, periods, points_per_period)
+    return float(np.mean(samples))
 
 
 def gain_db(waves, frequency, start, periods, min_source=0.0):

@@ -54,33 +54,36 @@ The real-number model, the sequencer's testbench, reset test and flow, the datas
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and tested on its own. It runs the benches at the locked corners (tt; ss at 1.62 V and -40 C; ss at 1.62 V and 105 C; ff at 1.98 V and 105 C), with 30 fixed-seed mismatch samples for the imbalance row, and holds every figure to the limits in `signoff/ditan.limits.toml`, an unchanged copy of the locked file. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, which is installed on the machine and tested on its own. It runs the benches at the locked corners (tt; ss at 1.62 V and -40 C; ss at 1.62 V and 105 C; ff at 1.98 V and 105 C), with 30 fixed-seed mismatch samples for the imbalance row, and holds every figure to the limits in `signoff/ditan.limits.toml`, an unchanged copy of the locked file. `signoff/ditan_core.toml` checks the drawn core alone (DRC in KLayout and Magic, LVS, extraction, its input capacitance and area), and `signoff/ditan_crossings.toml` holds the crossings where a case once failed, at their own corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, maps it to the kit's cell subcircuits in `build/`, and runs the wake bench at tt |
+| `make layout` | draws the core with Magic into `build/layout/ditan_core.gds` |
 | `make test` | tests of the measures, the post-processing and the netlist mapper (pytest, with ngspice for the known-answer decks) |
-| `make check` | the tests, then `signoff run` on every configuration in `signoff/`, the CPU time of each bench, and `signoff/pending` |
+| `make check` | the layout and the tests, then `signoff run` on every configuration in `signoff/`, the CPU time of each bench, and `signoff/pending` |
 | `signoff sim signoff/ditan.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-The test command is `make check`. `.ci/run` installs the Python packages in `requirements.txt`, runs `make check`, and fails on SIGNOFF FAIL or ERROR. Besides `signoff` it uses ngspice, Yosys (with read_slang), Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`.
+The test command is `make check`. `.ci/run` installs the Python packages in `requirements.txt`, runs `make check`, and fails on SIGNOFF FAIL or ERROR. Besides `signoff` it uses ngspice, Yosys (with read_slang), Magic, netgen, KLayout, Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## CI time
 
-That `.ci/run` took 290 s of wall time on 8 cores, and 21.2 CPU-minutes in all (user time of every process, synthesis and tests included). The ngspice analysis CPU time of each bench, summed over its runs, from the same run:
+`.ci/run` on a clean clone of commit 008163b, with an empty HOME and the shared lock beside it, passed on 8 cores in 660 s of wall time and 38.6 CPU-minutes of user time (synthesis, layout and tests included): 100 tests passed, SIGNOFF OPEN for `ditan` and `ditan_crossings`, SIGNOFF PASS for `ditan_core`. The ngspice analysis CPU time of the main benches, summed over their runs, from the same run:
 
-| Bench | Runs | CPU s | At one corner |
+| Configuration | Bench | Runs | CPU s |
 |---|---|---|---|
-| wake | 4 | 949.4 | about 240 s |
-| sleep | 4 | 94.4 | about 24 s |
-| power | 1 | 72.3 | 72 s (tt only) |
-| startup | 4 | 44.7 | about 11 s |
-| compression | 1 | 19.7 | 20 s (tt only) |
-| balance | 120 | 1.5 | under 1 s |
-| gain, match, noise, stability, headroom, gain_asleep | 21 | 0.4 | under 1 s |
-| all | 155 | 1182.6 | |
+| ditan | wake | 4 | 1105.0 |
+| ditan | startup | 4 | 165.6 |
+| ditan | compression | 1 | 55.6 |
+| ditan | power | 1 | 53.7 |
+| ditan | sleep | 4 | 45.7 |
+| ditan | all 159 runs | 159 | 1431.3 |
+| ditan_crossings | wake | 2 | 570.9 |
+| ditan_crossings | power | 1 | 60.1 |
+| ditan_crossings | all | 6 | 631.2 |
+| ditan_core | core_input | 4 | 0.1 |
 
-The aim is 30 minutes of wall time on 8 cores for CI and 4 CPU-minutes for the wake deck at one corner. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. A clean-clone run of the same benches earlier the same day gave 1051 s in all, so these figures move with the load of the machine.
+The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. Later commits change only documents, the post-processing helper shared by the wake and compression measures (a refactor covered by its tests) and the tool list of `.ci/run`.
 
 ## Ports
 

@@ -115,6 +115,25 @@ Every bench except the wake ran once at every crossing of the ranges that the lo
 | ss, -40 C, vdd 1.62 V, vccd 1.98 V, high R | 15.44 | 3.18 | -8.34 | 0.16 | 1.46 | 97.9 | 84.7 | 0.18 | 9.06 | -167 |
 | ss, -40 C, vdd 1.98 V, vccd 1.62 V, high R | 17.23 | 2.71 | -9.77 | 0.12 | 1.53 | 225.6 | 197.6 | 0.14 | 15.22 | -169 |
 
+The wake bench at the same crossings (worst of its four wakes, extracted core):
+
+| crossing | ready ns | gain dB | gain error at ready dB | output common mode at ready mV | differential at ready mV |
+|---|---|---|---|---|---|
+| ff_hot_1v62_low | 800.8 | 15.39 | 0.08 | 11.5 | 8.9 |
+| ff_hot_1v98_high | 800.4 | 16.96 | 0.08 | 24.0 | 54.9 |
+| ff_hot_vccd_high | 800.4 | 15.39 | 0.05 | 11.5 | 8.9 |
+| ff_hot_vccd_low | 800.8 | 16.26 | 0.03 | 12.9 | 16.5 |
+| ss_cold_1v62_low | 801.7 | 16.05 | 0.22 | 10.4 | 9.2 |
+| ss_cold_1v98_high | 800.9 | 17.82 | 0.10 | 23.3 | 15.3 |
+| ss_cold_1v98_low | 800.9 | 17.46 | 0.05 | 6.9 | 4.7 |
+| ss_cold_vccd_high | 800.9 | 16.12 | 0.71 | 33.9 | 61.4 |
+| ss_cold_vccd_low | 801.7 | 17.82 | 0.10 | 23.2 | 15.2 |
+| ss_hot_1v62_low | 801.5 | 16.12 | 0.11 | 15.4 | 7.8 |
+| tt_high | 800.9 | 17.13 | 0.18 | 26.7 | 24.4 |
+| tt_low | 800.9 | 16.81 | 0.07 | 10.5 | 7.2 |
+
+The whole circuit wakes within 802 ns with its gain within 0.71 dB at every crossing. The output levels at ready miss their own 20 mV and 10 mV rows at several crossings as at the locked corners, which `signoff/pending` records.
+
 The cases that failed once, on the first circuit or on the way, are rows of `signoff/ditan_crossings.toml`: NF at ff, 105 C, 1.62 V, low resistors (5.31 dB on the first circuit); power at tt with low resistors (22.4 mW); headroom at ss, 1.62 V, low resistors, cold and hot (2 mV and -32 mV on the follower-level source); the whole-circuit gain with vccd above vdd, cold (no settled gain after a 5 ns gap with the first start-up); and the output levels at ready with vdd above vccd, cold (119 mV and 78 mV on the first circuit). On the first circuit the sleep current stayed under 1.4 uA at every crossing and the start-up settled within 46 ns.
 
 ### Mismatch
