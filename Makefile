@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sequencer layout layout-png wake mismatch crossings device-voltages test check clean
+.PHONY: all sequencer layout layout-png wake mismatch crossings device-voltages plots datasheet test check clean
 
 all: sequencer wake
 
@@ -80,7 +80,23 @@ check: sequencer layout test
 	  $(PYTHON) scripts/bench_times.py $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	$(MAKE) --no-print-directory plots || status=1; \
 	exit $$status
+
+# DATASHEET
+# Curves and row tables from the last sign-off run under build/signoff, which each plot and table names.
+# make check draws the curves into build/plots; make datasheet PLOTS=doc renews the committed ones.
+RUN_LABEL ?= signoff run of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+PLOTS ?= build/plots
+
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/ditan $(PLOTS) --label "$(RUN_LABEL)"
+
+datasheet: plots
+	$(PYTHON) scripts/datasheet_table.py doc/datasheet.md --run "$(RUN_LABEL)" \
+	  --table main signoff/ditan.toml build/signoff/ditan/spec/values.csv \
+	  --table crossings signoff/ditan_crossings.toml build/signoff/ditan_crossings/spec/values.csv \
+	  --table core signoff/ditan_core.toml build/signoff/ditan_core/spec/values.csv
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 
 import pytest
 
@@ -14,7 +15,12 @@ def run_case(name):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = os.path.join("tests", "cases", name)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+    # The measures write their curves beside the run, so each case runs in a folder of its own.
+    with tempfile.TemporaryDirectory() as folder:
+        for part in ("benches", "tests"):
+            os.symlink(os.path.abspath(os.path.join(ROOT, part)), os.path.join(folder, part))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)

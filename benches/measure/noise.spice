@@ -14,5 +14,10 @@ let nf_high_db = nf_db[length(nf_db) - 1]
 echo "nf_max_db = $&nf_max_db"
 echo "nf_100m_db = $&nf_low_db"
 echo "nf_860m_db = $&nf_high_db"
+
+* CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt nf_db
 rusage time
 .endc
