@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sequencer layout layout-png wake mismatch crossings device-voltages test check clean
+.PHONY: all sequencer sequencer-bench sequencer-reset sequencer-flow layout layout-png wake mismatch crossings device-voltages test check clean
 
 all: sequencer wake
 
@@ -25,6 +25,17 @@ $(SEQUENCER)/ditan_sequencer.json: rtl/ditan_sequencer.sv scripts/synth_sequence
 
 $(SEQUENCER)/ditan_sequencer.spice: $(SEQUENCER)/ditan_sequencer.json scripts/map_netlist.py
 	$(PYTHON) scripts/map_netlist.py $< $(CELL_SPICE) $@ --top ditan_sequencer --include $(CELL_SPICE) --port-buffer sky130_fd_sc_hd__buf_4
+
+# SEQUENCER CHECKS
+# Each runs in its own folder, as the sign-off commands do in theirs.
+sequencer-bench:
+	tb/run_sequencer.sh bench build/sequencer_bench
+
+sequencer-reset: sequencer
+	tb/run_sequencer.sh reset build/sequencer_reset
+
+sequencer-flow:
+	flow/run_flow.sh build/sequencer_flow
 
 # CORE LAYOUT
 # Always drawn afresh, because Magic paints over a cell left from an earlier run.
