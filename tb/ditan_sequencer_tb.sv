@@ -160,7 +160,7 @@ module ditan_sequencer_tb;
     compare("ready after the full count", ready, 1'b1);
   endtask
 
-  // Asleep for a number of cycles with the clock running: the gated clock must not move.
+  // The gated clock must stay still while the clock runs, asleep or after ready.
   task automatic expect_still(int count);
     int edges_before;
     edges_before = gated_edges;
@@ -213,7 +213,6 @@ module ditan_sequencer_tb;
     ready_cycles = dut.READY_CYCLES;
     clock_running = 1'b1;
 
-    // Reset at time zero
     // Assigned here rather than in the declarations, so that the asynchronous clears see an edge.
     test_case = "reset at time zero";
     rst_n = 1'b0;
