@@ -21,7 +21,7 @@ The plan was reviewed on paper before design work, by readers who had only the s
      - A counter that is not cleared while asleep gives an early ready, with no start or fast pulse, on every wake after the first.
      - serious
      - The counter and synchroniser are cleared asynchronously while en or rst_n is low.
-     - Second wake in the ``wake`` bench (exists). The sequencer's self-checking bench does not exist yet.
+     - Second wake in the ``wake`` bench, and the ``sequencer`` bench cases "wake after a completed sleep" and "en dropped at every count". The planted fault ``tests/faults/sequencer_stale_count.patch`` (counter cleared by rst_n alone) fails ``sequencer_bench``.
    * - 3
      - Small-signal benches that contain the sequencer solve an undefined operating point.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed on paper before design work, by readers who had only the s
      - A low pulse on en shorter than a clock cycle, or of two cycles, leaves the count at 18, so ready rises again at once with the bias still off.
      - serious
      - The synchroniser, the counter and every output flop are cleared asynchronously while en or rst_n is low, and the clock gate follows en.
-     - The sequencer's self-checking bench, with en-low gaps shorter than one cycle and of two cycles. Does not exist yet.
+     - ``sequencer`` bench cases "short en gaps" (6 ns low right after a clock edge, just before one and across one, at several counts) and "en gap of two cycles", each followed by a full sequence from zero.
    * - 16
      - At ss, -40 C, 1.62 V with low resistors the constant-gm current rises about 1.35 times, and the CG gate generators run out of room.
      - serious
@@ -143,7 +143,7 @@ The first circuit was then read again with short runs of its own benches and of 
      - With the clock gate enabled by en alone, rst_n low with en high would clock every flop asleep, about 8 uA at ff_hot.
      - serious
      - The clock gate follows bias_en, which is en and rst_n.
-     - ``sleep`` bench, which counts rst_n low with en high in the same row as en low, at every corner.
+     - ``sleep`` bench, which counts rst_n low with en high in the same row as en low, at every corner, and the ``sequencer`` bench case "rst_n low with en high", whose gated-clock monitor fails any gated edge asleep.
    * - N1
      - The noise figure was over its limit hot before any layout (5.35 dB at ss_hot, 5.33 dB at ff, 105 C, 1.62 V with low resistors), and raising the load resistors alone reaches only about 4.8 dB.
      - serious
@@ -154,3 +154,35 @@ The first circuit was then read again with short runs of its own benches and of 
      - serious
      - The follower tails take a current that does not follow 1/R_B.
      - Crossing row ``active_power_low_resistors`` at tt with low resistors.
+
+The same reading listed cases for the sequencer's own benches. Each is a case of the ``sequencer`` bench or the ``sequencer_reset`` test, which run the RTL in Icarus with the kit's functional clock-gating cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - start, fast and ready came from the first synchroniser stage, so a clear released near a clock edge could start the sequence from a metastable flop.
+     - minor
+     - Every later state is taken from the second stage. ready now rises one cycle later, at about 841 ns.
+     - ``sequencer`` case "output timing" (start three gated edges after en, widths and ready against the parameters) and the ``wake`` bench's ready_ns.
+   * - S2
+     - The clock gate was a latch and an AND gate, which no flow times as a clock gate, and it was enabled by bias_en alone, so every flop kept toggling after ready while the LNA receives.
+     - minor
+     - One sky130_fd_sc_hd__dlclkp_1 feeds every flop, with GATE = bias_en and not ready.
+     - The gated-clock monitor of the ``sequencer`` bench in every case ("normal wake", "clock held after ready"), and the ``sequencer_flow`` bench, where the GATE pin gets a clock-gating check.
+   * - S3
+     - Reset at time zero or mid-sequence, and rst_n changing together with en, were never run.
+     - minor
+     - The flops clear asynchronously while en or rst_n is low, and every output is also gated with bias_en.
+     - ``sequencer`` cases "reset at time zero", "reset mid-sequence", "reset after ready" and "rst_n and en together".
+   * - S4
+     - An output left unknown after reset would reach the analog blocks as a mid-rail level.
+     - serious
+     - Outputs gated with bias_en, flops with asynchronous clears.
+     - ``sequencer_reset`` test: no X or Z output on any cycle from the release of reset, with en low and with en high at reset, on the RTL and on the gate netlist.
