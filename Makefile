@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sequencer layout layout-png wake mismatch crossings device-voltages test check clean
+.PHONY: all sequencer layout layout-png wake model mismatch crossings device-voltages test check clean
 
 all: sequencer wake
 
@@ -42,6 +42,11 @@ layout-png: layout
 # BENCHES
 wake: sequencer
 	signoff sim signoff/ditan.toml wake --corner tt
+
+# The model's parameters come from block runs at the corner; the log beside the figure compares NF, S11 and ready.
+model: sequencer
+	signoff sim signoff/ditan.toml model --corner tt --out build/model
+	@cat build/model/spec/model/tt/model.log
 
 # MISMATCH
 # 200 fixed-seed samples of the balance bench at tt and ss_cold, outside CI.

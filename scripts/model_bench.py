@@ -14,7 +14,6 @@ TESTBENCH = os.path.join(ROOT, "model", "ditan_model_tb.sv")
 SEQUENCER = os.path.join(ROOT, "rtl", "ditan_sequencer.sv")
 
 FIT_HZ = 500e6
-MID_HZ = 20e6
 LOW_HZ = 1e6
 NOISE_HZ = (100e6, 500e6, 860e6)
 SOURCE_OHMS = 50.0
@@ -30,7 +29,7 @@ BIAS_LINES = ("cgn", "cgp", "csn", "csp", "sf", "tail")
 
 VALUE = re.compile(r"^model_value\s+(\w+)\s+(\S+)\s*$")
 COMPLEX = re.compile(r"^model_complex\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+ERROR = re.compile(r"^\s*(vvp\s+)?(error|fatal)\b", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -69,6 +68,16 @@ def read_values(text, expected):
     if missing:
         raise BenchError("not printed: " + ", ".join(missing))
     return values
+
+
+def checked_values(run, returncode, output, expected):
+    """The values of a run that exited cleanly and printed no error."""
+    if returncode != 0:
+        raise BenchError(f"{run} exited with {returncode}")
+    errors = [line for line in output.splitlines() if ERROR.match(line)]
+    if errors:
+        raise BenchError(f"{run}: {errors[0].strip()}")
+    return read_values(output, expected)
 
 
 def sequencer_counts(text):
@@ -128,6 +137,12 @@ def buffer_fit(mid, low, at_fit, low_hz=LOW_HZ, f=FIT_HZ):
     return abs(remainder) * math.sqrt(1.0 + (f / pole) ** 2), corner, pole
 
 
+def shifted_delays(delays, shortest=MIN_DELAY_S):
+    """Only the delay between the sides matters, so all move together until the shortest is shortest."""
+    shift = shortest - min(delays.values())
+    return {side: delay + shift for side, delay in delays.items()}
+
+
 def three_terms(values, frequencies=NOISE_HZ, reference=FIT_HZ):
     """white, flicker and rising in white + flicker f0/f + rising (f/f0)^2 through three points."""
     rows = [[1.0, reference / f, (f / reference) ** 2] for f in frequencies]
@@ -184,12 +199,7 @@ class Bench:
         output = result.stdout + result.stderr
         with open(os.path.join(self.directory, f"model_{name}.log"), "w") as handle:
             handle.write(output)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice {name} exited with {result.returncode}")
-        errors = [line for line in output.splitlines() if ERROR.match(line)]
-        if errors:
-            raise BenchError(f"ngspice {name}: {errors[0].strip()}")
-        return read_values(output, expected)
+        return checked_values(f"ngspice {name}", result.returncode, output, expected)
 
     def icarus(self, params_path, expected):
         executable = os.path.join(self.directory, "ditan_model.vvp")
@@ -202,9 +212,7 @@ class Bench:
         output = result.stdout + result.stderr
         with open(os.path.join(self.directory, "model_icarus.log"), "w") as handle:
             handle.write(output)
-        if result.returncode != 0 or "FATAL" in output.upper():
-            raise BenchError("model run failed: " + output.strip().splitlines()[-1] if output.strip() else "model run failed")
-        return read_values(output, expected)
+        return checked_values("model run", result.returncode, output, expected)
 
 
 def model_parameters(bias, buffer, core, ready_cycles):
@@ -235,14 +243,13 @@ def model_parameters(bias, buffer, core, ready_cycles):
         "source_resistance": SOURCE_OHMS,
         "noise_frequency_hz": FIT_HZ,
     }
-    # Only the delay between the sides matters, so both are moved to leave the shorter at MIN_DELAY_S.
-    shift = MIN_DELAY_S - min(fit[4] for fit in sides.values())
-    for side, (gain, corner, zero, pole, delay) in sides.items():
+    delays = shifted_delays({side: fit[4] for side, fit in sides.items()})
+    for side, (gain, corner, zero, pole, _) in sides.items():
         params[f"core_gain_{side}"] = gain
         params[f"core_zero_{side}_hz"] = zero
         params[f"core_pole_{side}_hz"] = pole
         params[f"core_low_{side}_hz"] = corner
-        params[f"core_delay_{side}_ps"] = (delay + shift) * 1e12
+        params[f"core_delay_{side}_ps"] = delays[side] * 1e12
     for prefix, terms in (("core_excess", core_excess), ("buffer_noise", buffer_noise)):
         for suffix, value in zip(("white", "flicker", "rising"), terms):
             params[f"{prefix}_{suffix}"] = value
