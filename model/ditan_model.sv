@@ -25,13 +25,15 @@ module ditan_model (
   real buffer_pole_hz;
   real buffer_low_hz;       // summing MIMs against the follower gate resistor
   real weight_b;            // second summing input against the first
-  real core_gain_p;         // CG drains summed as the buffer weighs them, midband, from X
-  real core_zero_p_hz;
+  real drain_gain_cgn;      // midband, X to each drain with the buffers as its load
+  real drain_gain_cgp;
+  real drain_gain_csn;
+  real drain_gain_csp;
+  real core_zero_p_hz;      // CG drains summed as the buffer weighs them
   real core_pole_p_hz;
   real core_low_p_hz;
   real core_delay_p_ps;     // excess phase of the higher poles, as a delay
-  real core_gain_n;         // CS drains, likewise
-  real core_zero_n_hz;
+  real core_zero_n_hz;      // CS drains, likewise
   real core_pole_n_hz;
   real core_low_n_hz;       // CS gate coupling MIMs against the gate resistors
   real core_delay_n_ps;
@@ -77,12 +79,14 @@ module ditan_model (
           "buffer_pole_hz":       buffer_pole_hz = value;
           "buffer_low_hz":        buffer_low_hz = value;
           "weight_b":             weight_b = value;
-          "core_gain_p":          core_gain_p = value;
+          "drain_gain_cgn":       drain_gain_cgn = value;
+          "drain_gain_cgp":       drain_gain_cgp = value;
+          "drain_gain_csn":       drain_gain_csn = value;
+          "drain_gain_csp":       drain_gain_csp = value;
           "core_zero_p_hz":       core_zero_p_hz = value;
           "core_pole_p_hz":       core_pole_p_hz = value;
           "core_low_p_hz":        core_low_p_hz = value;
           "core_delay_p_ps":      core_delay_p_ps = value;
-          "core_gain_n":          core_gain_n = value;
           "core_zero_n_hz":       core_zero_n_hz = value;
           "core_pole_n_hz":       core_pole_n_hz = value;
           "core_low_n_hz":        core_low_n_hz = value;
@@ -104,8 +108,8 @@ module ditan_model (
       end
     end
     $fclose(file);
-    if (seen != 30)
-      $fatal(1, "ditan_model: %s holds %0d parameters, 30 expected", path, seen);
+    if (seen != 32)
+      $fatal(1, "ditan_model: %s holds %0d parameters, 32 expected", path, seen);
   endtask
 
   // FIRST-ORDER FACTORS
@@ -137,17 +141,22 @@ module ditan_model (
   endfunction
 
   // GAIN
-  // Each side is the buffer's gain times its two drains summed by equal MIMs:
+  // Each side is the buffer's gain times its two drains summed by the summing MIMs:
+  //   K_p = K_cgn + w_b K_cgp, K_n = K_csn + w_b K_csp
   //   H_side(f) = A HP_buf(f) / (1 + jf/f_buf) * K_side HP_side(f) M_side(f) exp(-j 2 pi f tau_side)
   //   G(f) = H_p(f) - H_n(f), X to out_p - out_n
   // M_side is a single zero (1 + jf/f_z) or a single pole 1 / (1 + jf/f_p), whichever the core's
   // magnitude at 500 MHz asks for, and the delay tau_side carries the rest of its phase.
+  function automatic real core_gain(bit cs_side);
+    return cs_side ? drain_gain_csn + weight_b * drain_gain_csp : drain_gain_cgn + weight_b * drain_gain_cgp;
+  endfunction
+
   function automatic real side_magnitude(real f, bit cs_side);
     real buffer_part;
     buffer_part = buffer_gain * high_pass_magnitude(f, buffer_low_hz) * pole_zero_magnitude(f, 0.0, buffer_pole_hz);
     if (cs_side)
-      return buffer_part * core_gain_n * high_pass_magnitude(f, core_low_n_hz) * pole_zero_magnitude(f, core_zero_n_hz, core_pole_n_hz);
-    return buffer_part * core_gain_p * high_pass_magnitude(f, core_low_p_hz) * pole_zero_magnitude(f, core_zero_p_hz, core_pole_p_hz);
+      return buffer_part * core_gain(1) * high_pass_magnitude(f, core_low_n_hz) * pole_zero_magnitude(f, core_zero_n_hz, core_pole_n_hz);
+    return buffer_part * core_gain(0) * high_pass_magnitude(f, core_low_p_hz) * pole_zero_magnitude(f, core_zero_p_hz, core_pole_p_hz);
   endfunction
 
   function automatic real side_phase(real f, bit cs_side);
@@ -355,10 +364,10 @@ module ditan_model (
         head = (head + 1) % DELAY_SAMPLES;
         line_p[head] = run_section(CG_HIGH_PASS, rf_in);
         line_n[head] = run_section(CS_HIGH_PASS, rf_in);
-        side_p = buffer_gain * core_gain_p
+        side_p = buffer_gain * core_gain(0)
                * run_section(BUF_P_POLE, run_section(BUF_P_HIGH_PASS,
                    run_section(CG_POLE, zero_and_delay(0, core_zero_p_hz, core_delay_p_ps))));
-        side_n = buffer_gain * core_gain_n
+        side_n = buffer_gain * core_gain(1)
                * run_section(BUF_N_POLE, run_section(BUF_N_HIGH_PASS,
                    run_section(CS_POLE, zero_and_delay(1, core_zero_n_hz, core_delay_n_ps))));
         // Before ready the outputs hold their DC level and carry no signal.

@@ -119,9 +119,14 @@ def zero_or_pole(ratio, f=FIT_HZ):
     return zero, pole, delay
 
 
-def side_fit(mid, low, at_fit, low_hz=LOW_HZ, f=FIT_HZ):
+def midband_gain(mid):
+    return math.copysign(abs(mid), mid.real)
+
+
+def side_fit(mid, low, at_fit, gain=None, low_hz=LOW_HZ, f=FIT_HZ):
     """K HP(f) M(f) exp(-j 2 pi f tau): midband gain, low corner, then M and tau exact at f."""
-    gain = math.copysign(abs(mid), mid.real)
+    if gain is None:
+        gain = midband_gain(mid)
     corner = high_pass_corner(low, mid, low_hz)
     zero, pole, delay = zero_or_pole(at_fit / (gain * high_pass(f, corner)), f)
     return gain, corner, zero, pole, delay
@@ -219,11 +224,13 @@ def model_parameters(bias, buffer, core, ready_cycles):
     """The model's parameter file, name to value."""
     weight_b = buffer["gain_b"] / buffer["gain_a"]
     buffer_gain, buffer_low, buffer_pole = buffer_fit(buffer["gain_a_mid"], buffer["gain_a_low"], buffer["gain_a"])
+    drain_gains = {drain: midband_gain(core[f"h_{drain}_mid"]) for drain in ("cgn", "cgp", "csn", "csp")}
     sides = {}
     for side, (first, second) in (("p", ("cgn", "cgp")), ("n", ("csn", "csp"))):
         summed = {point: core[f"h_{first}{point}"] + weight_b * core[f"h_{second}{point}"]
                   for point in ("", "_mid", "_low")}
-        sides[side] = side_fit(summed["_mid"], summed["_low"], summed[""])
+        gain = drain_gains[first] + abs(weight_b) * drain_gains[second]
+        sides[side] = side_fit(summed["_mid"], summed["_low"], summed[""], gain=gain)
     conductance, capacitance = admittance_elements(core["y_x"])
     core_excess = three_terms([core[f"core_excess_{int(f / 1e6)}m"] for f in NOISE_HZ])
     buffer_noise = three_terms([buffer[f"buffer_noise_{int(f / 1e6)}m"] for f in NOISE_HZ])
@@ -244,8 +251,9 @@ def model_parameters(bias, buffer, core, ready_cycles):
         "noise_frequency_hz": FIT_HZ,
     }
     delays = shifted_delays({side: fit[4] for side, fit in sides.items()})
-    for side, (gain, corner, zero, pole, _) in sides.items():
-        params[f"core_gain_{side}"] = gain
+    for drain, gain in drain_gains.items():
+        params[f"drain_gain_{drain}"] = gain
+    for side, (_, corner, zero, pole, _) in sides.items():
         params[f"core_zero_{side}_hz"] = zero
         params[f"core_pole_{side}_hz"] = pole
         params[f"core_low_{side}_hz"] = corner
