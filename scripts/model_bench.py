@@ -220,7 +220,7 @@ class Bench:
         return checked_values("model run", result.returncode, output, expected)
 
 
-def model_parameters(bias, buffer, core, ready_cycles):
+def model_parameters(buffer, core, ready_cycles):
     """The model's parameter file, name to value."""
     weight_b = buffer["gain_b"] / buffer["gain_a"]
     buffer_gain, buffer_low, buffer_pole = buffer_fit(buffer["gain_a_mid"], buffer["gain_a_low"], buffer["gain_a"])
@@ -329,7 +329,7 @@ def main():
                              + [f"core_excess_{int(f / 1e6)}m" for f in NOISE_HZ])
 
         # MODEL
-        params = model_parameters(bias, buffer, core, ready_cycles)
+        params = model_parameters(buffer, core, ready_cycles)
         params_path = os.path.join(directory, "ditan_model.params")
         with open(params_path, "w") as handle:
             for key, value in params.items():
