@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 
 import pytest
 
@@ -138,3 +139,23 @@ def test_buffer_load_pi_from_the_admittance_matrix():
     assert load["shunt_c"] == pytest.approx(0.036e-12)
     assert load["series_g"] == pytest.approx(8e-6)
     assert load["shunt_g"] == pytest.approx(-16e-6)
+
+
+# PARAMETER FILE
+
+def test_parameter_names_match_the_model():
+    w = 2 * math.pi * 500e6
+    buffer = {"gain_a": 0.448 - 0.054j, "gain_b": 0.448 - 0.054j, "gain_a_mid": 0.452 - 0.01j,
+              "gain_a_low": 0.12 + 0.2j, "out_level": 0.65, "y_aa": complex(-8e-6, w * 0.777e-12),
+              "y_ab": complex(-8e-6, -w * 0.741e-12), "buffer_noise_100m": 1.3e-18,
+              "buffer_noise_500m": 1.16e-18, "buffer_noise_860m": 1.11e-18}
+    core = {"y_x": 0.0163 + 0.0051j, "core_excess_100m": 0.89, "core_excess_500m": 0.92, "core_excess_860m": 1.03}
+    for drain, gain, pole in (("cgn", 6.7, 0.5e9), ("cgp", 2.8, 3e9), ("csn", -4.8, 2e9), ("csp", -3.0, 5e9)):
+        for point, f in (("", 500e6), ("_mid", 20e6), ("_low", 1e6)):
+            core[f"h_{drain}{point}"] = gain / (1 + 1j * f / pole)
+    params = model_bench.model_parameters(buffer, core, 18)
+    with open(model_bench.MODEL) as handle:
+        accepted = set(re.findall(r'^\s*"(\w+)":\s', handle.read(), flags=re.MULTILINE))
+    assert set(params) == accepted
+    assert params["ready_cycles"] == 18
+    assert params["drain_gain_csn"] < 0 < params["drain_gain_cgn"]
