@@ -94,6 +94,26 @@ The core is drawn by `layout/ditan_core.tcl` on the kit's generators (`make layo
 - **Outputs of the sequencer read by its own logic.** Synthesis used the bias_en port net as the flops' reset and the clock-gate input, so the analog load on bias_en (sleep-switch gates and the bias's enable kicks) sat on an internal net of the logic. Every output now has its own sky130_fd_sc_hd__buf_4, added when the netlist is mapped to SPICE.
 - **RTL outputs unknown in simulation until the first wake.** The flops' asynchronous clear only acts on an edge in RTL simulation, and en held low from time zero gives none, so the count stayed unknown in an Icarus run. Every output is now gated with bias_en as well, so it is defined while asleep and drops with en at once.
 
+## Sequencer
+
+start, fast and ready follow the second synchroniser stage, and one sky130_fd_sc_hd__dlclkp_1 with GATE = bias_en and not ready clocks every flop. ready now rises one cycle later than before, 840.8 ns after en at tt (`signoff sim signoff/ditan.toml wake --corner tt`).
+
+- **Setup missed by 10.8 ns in the first flow run.** The 10 ns bound on en and rst_n also covers their combinational paths to the outputs, and an output delay of 20 ns was taken out of it. The output delay is 5 ns, a budget for the control buffers in ditan_analog, so the asynchronous paths keep 5 ns and the flop-to-output paths 35 ns.
+- **Every slack read 0.000.** `sta::worst_slack_scene` returns seconds. The slack script converts with `sta::time_sta_ui`, and the parser refuses an unconstrained or non-finite slack.
+- **A low-power-flow cell on the clock-gate enable.** The first synthesis used sky130_fd_sc_hd__lpflow_isobufsrc_1, which belongs to multi-supply flows. The abc step excludes the lpflow cells, and the enable is a nor2b_1.
+- **Races in the testbench.** An en edge placed exactly on a check instant (1 ns after a rising edge, or on the falling edge) gave false failures. The bench never moves en or rst_n within 1 ns of a clock edge.
+- **Keywords as names.** Icarus rejects `before` and `instance` as variable names.
+
+## Real-number model
+
+- **Bias lines as ideal sources in the core's block run.** They shorted the 4 pF CG gate decoupling, and the model read 17.45 dB against 17.00 dB at tt. Each line is now its level behind the admittance that the bias run shows at 500 MHz (0.028 dB).
+- **Right-half-plane pole from a pole-zero fit.** Fitted through the 500 MHz point, the CS side and the CG pMOS drain (whose gain rises with frequency through the series summing MIM) gave a pole in the right half plane. The fit is made on each side's summed drains, with one zero or one pole for the magnitude and a delay for the rest of the phase.
+- **Two core copies sharing bias-line nodes** coupled into each other's AC. Each copy has its own lines in a subcircuit.
+- **ngspice echo.** `$&vec[1]` and `$&imag(v)` do not expand in `echo`, so each value goes into a scalar with `let` first. After earlier analyses the noise spectrum plot is not named noise1, so the deck uses `setplot previous`.
+- **Icarus string reads.** `$fscanf` with `%s` into a `string` failed in vvp; a packed `logic [255:0]` works.
+- **Slow model asleep.** The model cleared its delay line on every 10 ps step while asleep (17 s in vvp). It clears once per sleep (4 s).
+- **Sequencer transient at a 1 ns step** let a clock edge through the gate that finer steps hold back, so ready came 40 ns early. The bench uses 0.2 ns.
+
 ## Records
 
 ### Crossings
