@@ -94,15 +94,15 @@ Each curve is drawn by `scripts/plots.py` from the runs of the sign-off named un
 
 ## Wake and sleep
 
-The sequencer counts the 25 MHz clock. bias_en follows en at once, so the reference starts while en is synchronised. start and fast rise after the two-flop synchroniser, start falls after 2 counted cycles and fast after 12, and ready rises after 18. en or rst_n low drops every output at once and clears every flop, so any wake, after a gap of any length, starts from zero. A clock edge that just misses the synchroniser adds one cycle.
+The sequencer counts the 25 MHz clock. bias_en follows en at once, so the reference starts while en is synchronised. start and fast rise one cycle after the second synchroniser stage, start falls after 2 counted cycles and fast after 12, and ready rises after 18. en or rst_n low drops every output at once and clears every flop, so any wake, after a gap of any length, starts from zero. A clock edge that just misses the synchroniser adds one cycle.
 
 | event | time after en rises |
 |---|---|
 | bias_en | at once, through two buffers |
-| start and fast rise | 2 to 3 clock cycles |
+| start and fast rise | 2 to 3 clock cycles (the third gated edge) |
 | start falls | 4 to 5 cycles |
 | fast falls | 14 to 15 cycles |
-| ready | 20 to 21 cycles (801.7 ns in the wake bench at every corner) |
+| ready | 20 to 21 cycles (<!-- ready -->) |
 
 ![Wake waveform](wake.png)
 
@@ -118,7 +118,30 @@ The core (the two common-gate devices, the common-source pair, their res_high_po
 
 ## Real-number model
 
+`model/ditan_model.sv` is a real-number SystemVerilog model of the whole macro for chip-level simulation, with the same pins as ditan except the supplies. It runs in Icarus (`iverilog -g2012`) and in simulators that take `var real` ports.
+
+| port | type | description |
+|---|---|---|
+| rf_in | input real | voltage at the pin (X), V |
+| out_p, out_n | output real | output voltages, V |
+| clk, rst_n, en | input logic | as on the macro |
+| ready | output logic | as on the macro |
+
+Asleep the outputs read 0 V. bias_en follows en and rst_n at once, and ready rises on the gated clock edge that the sequencer's count gives. Awake the outputs sit at the followers' DC level and carry the signal through the model's transfer: each side's two drain gains weighed by the follower's summing inputs, one zero or pole and a delay for the core, the follower's pole, and the high-pass corners of the coupling and summing capacitors. In time these run as first-order sections at a 10 ps step. The functions `gain_db(f)`, `nf_db(f)` and `s11_db(f)` give the small-signal figures from the pin, with the 50 ohm source, the 1 nF and the pad counted.
+
+The model reads its parameters at time zero from the file named by `+ditan_model_params=PATH`. Each corner's file is written by `signoff sim signoff/ditan.toml model --corner CORNER` into the run's folder (`ditan_model.params`). Its parameters come from runs of single blocks at that corner: the bias alone for the bias-line levels and admittances, the buffer alone for its gains, pole, input admittance and noise, the core alone (extracted) loaded by the buffers for its four drain transfers, its input admittance and its noise, and the sequencer's RTL for the cycle count. None is fitted to the whole-circuit figure that the model is compared with.
+
+The model bench holds the model's gain at 500 MHz to the whole ditan_analog on transistors at the same corner (row model_gain, 0.5 dB), and writes the model's noise figure, S11 and ready time beside the transistors' in `model.log`:
+
+<!-- model comparison -->
+
+The model's noise figure reads 0.03 to 0.10 dB low, most at 860 MHz. Its S11 is exact at 500 MHz but up to about 0.4 dB off at the band edges, because the input conductance and capacitance are taken at 500 MHz and held over the band. The model has no compression, no supply dependence and no noise in time, and its wake is a step at ready: the gain during the wake and the output levels settling after ready are not modelled.
+
 ## Sequencer
+
+The sequencer is synthesised to sky130_fd_sc_hd (10 flip-flops, one sky130_fd_sc_hd__dlclkp_1 clock gate and about 20 logic cells) and runs on vccd. Its outputs drive ditan_analog through a buf_4 each and are re-buffered on vdd there. Its self-checking testbench (`tb/`, Icarus) checks every output on every cycle against a reference model of the sequence, over resets, short and long en gaps, en dropped at every count and a stopped clock, and its reset test finds no unknown output on the RTL or the gate netlist. The stock OpenROAD flow on the sky130hd platform places and routes it with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate:
+
+<!-- sequencer figures -->
 
 ## Open items
 
