@@ -1,8 +1,8 @@
 // Wake-up sequencer that steps the DITAN front end from sleep to ready on the 25 MHz clock.
 module ditan_sequencer #(
   parameter int START_CYCLES = 2,
-  parameter int FAST_CYCLES  = 12,
-  parameter int READY_CYCLES = 18
+  parameter int FAST_CYCLES  = 19,
+  parameter int READY_CYCLES = 20
 ) (
   input  logic clk,
   input  logic rst_n,     // asynchronous, forces sleep
