@@ -58,7 +58,7 @@ crossings: sequencer
 
 # DEVICE VOLTAGES
 # The wake bench at ff_hot with every analog node saved, and the largest voltage across each device.
-VOLTAGE_NETLISTS := $(foreach cell,core buffer bias startup control analog,--netlist ip/ditan_$(cell).spice)
+VOLTAGE_NETLISTS := $(foreach cell,core buffer bias startup control wake analog,--netlist ip/ditan_$(cell).spice)
 VOLTAGE_TOP := --top ditan_analog --path xdut.xanalog --ports 'vdd 0 rf_in out_p out_n xdut.bias_en xdut.start xdut.fast'
 
 device-voltages: sequencer

@@ -1,4 +1,4 @@
-.subckt ditan_control vdd vss bias_en start fast bias_en_vdd bias_en_b_vdd start_vdd fast_vdd fast_b_vdd
+.subckt ditan_control vdd vss bias_en start fast bias_en_vdd bias_en_b_vdd start_vdd start_b_vdd fast_vdd fast_b_vdd
 
 * Only the sequencer outputs that are low asleep are taken in, so no first-stage pMOS sits at a
 * vccd-level gate asleep. Every pMOS that is off asleep is at L 0.25 or more, because pfet_01v8 at
@@ -19,12 +19,18 @@ cw_bias_en_vdd bias_en_vdd vss 20f $ wire estimate
 cw_bias_en_b_vdd bias_en_b_vdd vss 20f $ wire estimate
 
 * START PULSE
-xmn_start_first start_first start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ minimum, the start-up takes one gate
+xmn_start_first start_first start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ minimum, drives two small stages
 xmp_start_first start_first start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=1.42 ps=1.42 $ long, as in the enable input
-xmn_start_out start_vdd start_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ minimum
-xmp_start_out start_vdd start_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=1.42 ps=1.42 $ off asleep
+xmn_start_second start_second start_first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ minimum, drives one stage
+xmp_start_second start_second start_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=1.42 ps=1.42 $ off asleep
+xmn_start_out start_vdd start_first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ about 0.15 pF of hold-switch gates, the start-up and the X pull-down
+xmp_start_out start_vdd start_first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ off asleep
+xmn_start_b_out start_b_vdd start_second vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ about 0.2 pF of hold-switch gates
+xmp_start_b_out start_b_vdd start_second vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ on asleep, so L 0.15
 cw_start_first start_first vss 2f $ wire estimate
-cw_start_vdd start_vdd vss 5f $ wire estimate
+cw_start_second start_second vss 2f $ wire estimate
+cw_start_vdd start_vdd vss 10f $ wire estimate
+cw_start_b_vdd start_b_vdd vss 10f $ wire estimate
 
 * FAST CHARGE
 xmn_fast_first fast_first fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0 $ minimum, drives two small stages

@@ -1,6 +1,6 @@
 // Wake-up sequencer that steps the DITAN front end from sleep to ready on the 25 MHz clock.
 module ditan_sequencer #(
-  parameter int START_CYCLES = 2,
+  parameter int START_CYCLES = 11,
   parameter int FAST_CYCLES  = 19,
   parameter int READY_CYCLES = 20
 ) (
