@@ -103,7 +103,7 @@ The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. La
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, `ditan_control` (control nets re-buffered on vdd), and the two levels `ditan_analog` and `ditan` |
+| `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, `ditan_control` (control nets re-buffered on vdd), `ditan_wake` (X pull-down during the start pulse), and the two levels `ditan_analog` and `ditan` |
 | `layout/` | the Magic script that draws `ditan_core` on the kit's generators (`make layout`, GDS in `build/layout/`, never committed) and the KLayout script that renders `doc/ditan_core.png` (`make layout-png`) |
 | `rtl/ditan_sequencer.sv` | the wake-up sequencer |
 | `scripts/` | the sequencer's synthesis script, the netlist mapper, the bench CPU-time report, the noise breakdown, the mismatch summary and the device-voltage report |
