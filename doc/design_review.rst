@@ -127,8 +127,8 @@ The first circuit was then read again with short runs of its own benches and of 
    * - R5
      - At ready the output DC levels were up to 108 mV (common mode) and 39 mV (differential) from their settled values at ss, -40 C, 1.98 V, because the follower gates relax through 150 kohm and 2 pF after fast ends.
      - minor
-     - A shorter follower-gate time constant after fast, and vb_sf settled by ready.
-     - ``wake`` bench, own rows ``ready_common_mode`` (20 mV) and ``ready_differential`` (10 mV), at every corner. Still missed (34 mV and 61 mV) and listed as pending.
+     - X discharged in parallel with the CG pMOS and the CS gate holds released early, while the follower gates stay held, so X and the CS gates settle before the follower gates are let go.
+     - ``wake`` bench, own rows ``ready_common_mode`` (20 mV) and ``ready_differential`` (10 mV), at every corner, and the crossing rows with vdd and vccd apart. Met after an X pull-down and CS gate holds on an 11-cycle start pulse, with fast to count 19 and ready at 20 (design notes, Output levels at ready).
    * - R6
      - The noise and gain sweeps ended at 841 and 849 MHz, short of the band edge.
      - minor

@@ -94,19 +94,19 @@ Each curve is drawn by `scripts/plots.py` from the runs of the sign-off named un
 
 ## Wake and sleep
 
-The sequencer counts the 25 MHz clock. bias_en follows en at once, so the reference starts while en is synchronised. start and fast rise one cycle after the second synchroniser stage, start falls after 2 counted cycles and fast after 12, and ready rises after 18. en or rst_n low drops every output at once and clears every flop, so any wake, after a gap of any length, starts from zero. A clock edge that just misses the synchroniser adds one cycle.
+The sequencer counts the 25 MHz clock. bias_en follows en at once, so the reference starts while en is synchronised. start and fast rise one cycle after the second synchroniser stage, start falls after 11 counted cycles and fast after 19, and ready rises after 20. en or rst_n low drops every output at once and clears every flop, so any wake, after a gap of any length, starts from zero. A clock edge that just misses the synchroniser adds one cycle.
 
 | event | time after en rises |
 |---|---|
 | bias_en | at once, through two buffers |
 | start and fast rise | 2 to 3 clock cycles (the third gated edge) |
-| start falls | 4 to 5 cycles |
-| fast falls | 14 to 15 cycles |
-| ready | 20 to 21 cycles (<!-- ready -->) |
+| start falls | 13 to 14 cycles |
+| fast falls | 21 to 22 cycles |
+| ready | 22 to 23 cycles (<!-- ready -->) |
 
 ![Wake waveform](wake.png)
 
-While fast is high, the coupling and summing capacitors charge through switches across their gate resistors, and the common-source gates are held at local copies of their bias levels. The wake bench wakes the whole circuit with the 1 nF starting at 0 V and at vdd, sleeps and wakes again, and wakes after a 5 ns gap in en; the gain at ready is within 0.71 dB of its settled value in the worst case. The output DC levels at ready still move: they are up to 34.2 mV (common mode) and 61.3 mV (differential) from their settled values, against the 20 and 10 mV that a DC-coupled mixer was given. That row stays open.
+While fast is high, the coupling and summing capacitors charge through switches across their gate resistors. While start is high, the common-source gates are held at local copies of their bias levels, and a pull-down in parallel with the CG pMOS brings X down when the 1 nF starts near vdd. Both let go about 320 ns before fast falls, so X and the common-source gates have settled when the follower gates are released. The wake bench wakes the whole circuit with the 1 nF starting at 0 V and at vdd, sleeps and wakes again, and wakes after a 5 ns gap in en. At ready the gain is within <!-- wake error --> of its settled value, and the output DC levels are within <!-- ready levels --> of theirs, so a DC-coupled mixer sees no step after ready.
 
 Asleep, by en low or by rst_n low, every bias line is parked, the common-source load branches are opened by series switches, and the clock gate of the sequencer is shut, so the clock runs into one gating cell only. The sleep current of both supplies is 1.60 uA at ff_hot, the worst corner.
 

@@ -94,6 +94,24 @@ The core is drawn by `layout/ditan_core.tcl` on the kit's generators (`make layo
 - **Outputs of the sequencer read by its own logic.** Synthesis used the bias_en port net as the flops' reset and the clock-gate input, so the analog load on bias_en (sleep-switch gates and the bias's enable kicks) sat on an internal net of the logic. Every output now has its own sky130_fd_sc_hd__buf_4, added when the netlist is mapped to SPICE.
 - **RTL outputs unknown in simulation until the first wake.** The flops' asynchronous clear only acts on an edge in RTL simulation, and en held low from time zero gives none, so the count stayed unknown in an Icarus run. Every output is now gated with bias_en as well, so it is defined while asleep and drops with en at once.
 
+## Output levels at ready (R5)
+
+The own rows hold the output DC levels at ready within 20 mV (common mode) and 10 mV (differential) of their settled values. With the sequencer at 2, 12 and 18 cycles the extracted core read 33.9/61.3 mV at ss_cold and 34.2/43.2 mV at ss_hot, worst in the wake with the 1 nF starting at vdd (`signoff sim signoff/ditan.toml wake --corner ss_cold`). A probe of that wake at ss_cold, against the settled values, showed where it comes from:
+
+| net | at fast falling | at ready | time constant |
+|---|---|---|---|
+| X (rf_in) | +43 mV | +4.6 mV | 105 ns (1 nF against the source and input resistances) |
+| d_cgn | +194 mV | +33 mV | follows X, about 4.5 times |
+| d_csn | +51 mV | +96 mV | CS gate relaxation, about 205 ns |
+| vb_sf | -33 mV | -12 mV | about 250 ns |
+| out_p | | -65 mV | |
+
+X starts its small-signal settling only at about 500 ns. Before that vb_cgp comes down from vdd (about 210 ns), and the CG pMOS then slews X at about 2.6 mA through R_CG. The CG drains carry X's remaining motion to the CG-side follower gate after fast falls, and X's step reaches the CS gates through the coupling MIMs, which relax for about 200 ns after their holds open. At ff_hot a second term shows: the CS gates are held during fast at local copies that sit 16 mV (nMOS) and 32 mV (pMOS) off their settled levels.
+
+- **Attempt 1: fast to count 19, ready at 20 (sequencer values only).** X has 280 ns more to settle when the follower gates are let go. Common mode and differential: tt 3.5/4.9 mV, ss_cold 11.9/12.8 mV, ss_hot 9.6/5.9 mV, ff_hot 6.7/13.6 mV (`signoff sim signoff/ditan.toml wake --corner C`, outputs on the first synchroniser stage). The differential stayed over at ss_cold and ff_hot, because the CS gates were released 40 ns before ready, near the peak of their drift from the copy levels.
+- **Attempt 2 (kept): an X pull-down and the CS gate holds on a start pulse of 11 cycles.** A new leaf, ditan_wake, discharges X through a 120/0.35 LVT pMOS that takes the CG pMOS gate line while start is high, so from X at vdd it works in parallel with the CG pMOS, and from X at 0 V it stays off. The core's CS gate holds take start in place of fast (wiring in ditan_analog, so the drawn core is unchanged). Both release about 320 ns before fast falls, and the follower gates, still held, absorb the CS gates' relaxation and the last of X's motion. Figures on the first-stage sequencer: tt 2.1/1.8 mV, ss_cold 7.2/1.5 mV, ss_hot 6.3/1.2 mV, ff_hot 1.1/0.8 mV, and 6.1/0.7 mV at ss, -40 C, vdd 1.98 V, vccd 1.62 V. The pull-down puts about 90 fF on X, and S11 at ss_hot went from -7.76 to -7.61 dB and NF from 4.76 to 4.79 dB. ready moves to count 20, one cycle after the second synchroniser stage at about 921 ns (961 ns with a synchroniser miss).
+- **Sleep current through the pull-down.** Wired straight to vss, the LVT pull-down at Vsg = 0 raised the sleep current at ff_hot from 1.60 to 2.18 uA. A standard-Vt series switch, off asleep, brought it back to 1.60 uA.
+
 ## Sequencer
 
 start, fast and ready follow the second synchroniser stage, and one sky130_fd_sc_hd__dlclkp_1 with GATE = bias_en and not ready clocks every flop. ready now rises one cycle later than before, 840.8 ns after en at tt (`signoff sim signoff/ditan.toml wake --corner tt`).
