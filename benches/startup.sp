@@ -6,15 +6,15 @@
 * GAP CASE
 * The copy is driven through the control buffers, as in ditan_analog, because 1 kohm into the
 * enable lines would round a 2 ns gap off. en falls at 400 ns for gap seconds. The start pulse
-* rises delay seconds after en returns and lasts two 25 MHz cycles, as the sequencer gives it.
+* rises delay seconds after en returns and lasts eleven 25 MHz cycles, as the sequencer gives it.
 .subckt gap_case gap=2e-9 delay=40e-9 pulse=0
 vsupply supply 0 {vdd}
 xbias supply 0 enable enable_b kick cgn cgp csn csp sf tail ditan_bias
 xstartup supply 0 enable enable_b start kick ditan_startup
-xcontrol supply 0 en_in start_in fast_in enable enable_b start fast fast_b ditan_control
+xcontrol supply 0 en_in start_in fast_in enable enable_b start start_b fast fast_b ditan_control
 ven en_drive 0 pwl(0 {vccd} 400e-9 {vccd} 400.5e-9 0 {400e-9 + gap} 0 {400.5e-9 + gap} {vccd})
 vstart start_drive 0 pwl(0 0 {400e-9 + gap + delay} 0 {400.5e-9 + gap + delay} {pulse * vccd}
-+ {480e-9 + gap + delay} {pulse * vccd} {480.5e-9 + gap + delay} 0)
++ {840e-9 + gap + delay} {pulse * vccd} {840.5e-9 + gap + delay} 0)
 ren en_drive en_in 1k
 rstart start_drive start_in 1k
 rfast 0 fast_in 1k
