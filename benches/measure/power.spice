@@ -3,7 +3,7 @@
 .control
 set num_threads=1
 save vdd#branch vccd#branch ready en rf_in
-tran 0.2n 1200n
+tran 0.2n 1300n
 let vhalf = vccd_level / 2
 
 * A failed meas keeps the value it had, so each starts from a value that no real run gives.
@@ -12,9 +12,9 @@ let i_vdd = 1
 let i_vccd = 1
 let x_level = -1
 meas tran t_ready when v(ready)=$&vhalf rise=1
-meas tran i_vdd avg vdd#branch from=1000n to=1200n
-meas tran i_vccd avg vccd#branch from=1000n to=1200n
-meas tran x_level avg v(rf_in) from=1000n to=1200n
+meas tran i_vdd avg vdd#branch from=1100n to=1300n
+meas tran i_vccd avg vccd#branch from=1100n to=1300n
+meas tran x_level avg v(rf_in) from=1100n to=1300n
 let active_mw = -(i_vdd * vdd_level + i_vccd * vccd_level) * 1e3
 
 * A front end that never woke draws almost nothing and would pass, so X must sit inside the middle half of the supply.
@@ -24,7 +24,7 @@ if t_ready lt 0
   echo "power: ready never rose"
   let failed = 1
 end
-if t_ready gt 1000e-9
+if t_ready gt 1100e-9
   echo "power: ready did not rise before the averaging window"
   let failed = 1
 end

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 rload_vdd vdd 0 180
 rload_vccd vccd 0 1.8k
-vready ready 0 pwl(0 0 1100n 0 1101n {vccd})
+vready ready 0 pwl(0 0 1200n 0 1201n {vccd})
 ven en 0 {vccd}
 vx rf_in 0 0.9
 .include benches/measure/power.spice
