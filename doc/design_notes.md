@@ -226,5 +226,4 @@ The first table is tt, the second ss_hot. The CS nMOS is the largest term at eve
 - The top line's sleep pull-up is wider, and the CS pMOS replica drain is held at vdd asleep, so the enable edges through the kick MIMs no longer lift those nodes to 2.4 to 2.5 V.
 - The start-up's start_top node, at about 1 fF, swung to -1.1 V at each wake and put 3.1 V across the start switch. A 35 fF MIM now holds it.
 
-With these the largest MOS voltage is 2.37 V (xmn_cgsink drain-source, as the sink line is kicked at wake), and 83 MOS devices still exceed 1.98 V briefly at the enable edges, mostly bias mirrors, the fast-charge switches and the control inverters. This stays open in `signoff/pending`.
-
+With these the largest MOS voltage is 2.37 V (xmn_cgsink drain-source, as the sink line is kicked at wake), and 83 MOS devices still exceed 1.98 V briefly at the enable edges, mostly bias mirrors, the fast-charge switches and the control inverters. After the X pull-down and the start-pulse holds of the output-level repair, the same target reads 2.367 V with 92 devices over 1.98 V (`make device-voltages`, ff_hot). The four repairs above are the recorded attempts. The next candidate, not yet simulated, is a pMOS from the CG sink line's raw node to vdd, on asleep, so that the 2 pF kick MIM cannot lift the xmn_cgsink drain above vdd at the sleep edge. This stays open in `signoff/pending`.
