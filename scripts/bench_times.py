@@ -6,6 +6,8 @@ import re
 import sys
 
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+# Command benches report their own CPU time, as "N s CPU" or "CPU time...: N s".
+COMMAND_TIME = re.compile(r"([0-9.]+) s CPU\b|CPU time[^:]*:\s*([0-9.]+) s\b")
 
 
 def run_seconds(log_text):
@@ -16,20 +18,35 @@ def run_seconds(log_text):
     return sum(values)
 
 
+def command_seconds(log_text):
+    """CPU seconds that a command bench reports for its steps."""
+    values = [float(first or second) for first, second in COMMAND_TIME.findall(log_text)]
+    if not values:
+        raise ValueError("no CPU time in the command log")
+    return sum(values)
+
+
 def bench_seconds(spec_folder):
     """{bench: (runs, seconds)} over every run folder of a sign-off output."""
     totals = {}
-    for log in sorted(glob.glob(os.path.join(spec_folder, "*", "*", "run.log"))):
+    logs = glob.glob(os.path.join(spec_folder, "*", "*", "run.log"))
+    logs += glob.glob(os.path.join(spec_folder, "*", "*", "command.log"))
+    for log in sorted(logs):
         bench = log.split(os.sep)[-3]
         with open(log) as handle:
-            seconds = run_seconds(handle.read())
+            text = handle.read()
+        try:
+            seconds = command_seconds(text) if log.endswith("command.log") else run_seconds(text)
+        except ValueError as error:
+            raise ValueError(f"{log}: {error}") from None
         runs, total = totals.get(bench, (0, 0.0))
         totals[bench] = (runs + 1, total + seconds)
     return totals
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the ngspice analysis CPU time of each bench of a sign-off run.")
+    parser = argparse.ArgumentParser(description="Print the CPU time of each bench of a sign-off run: ngspice analysis "
+                                     "time for decks, the reported time for command benches.")
     parser.add_argument("config", help="signoff/NAME.toml")
     args = parser.parse_args(argv)
 
@@ -47,10 +64,10 @@ def main(argv=None):
         print(f"bench_times: no runs under {spec_folder}", file=sys.stderr)
         return 1
 
-    print(f"{'bench':<14} {'runs':>5} {'CPU s':>9}")
+    print(f"{'bench':<16} {'runs':>5} {'CPU s':>9}")
     for bench, (runs, seconds) in sorted(totals.items(), key=lambda item: -item[1][1]):
-        print(f"{bench:<14} {runs:>5} {seconds:>9.1f}")
-    print(f"{'all':<14} {sum(r for r, _ in totals.values()):>5} {sum(s for _, s in totals.values()):>9.1f}")
+        print(f"{bench:<16} {runs:>5} {seconds:>9.1f}")
+    print(f"{'all':<16} {sum(r for r, _ in totals.values()):>5} {sum(s for _, s in totals.values()):>9.1f}")
     return 0
 
 

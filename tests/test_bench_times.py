@@ -19,3 +19,16 @@ def test_bench_seconds_groups_runs(tmp_path):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
     assert bench_times.bench_seconds(str(tmp_path)) == {"gain": (2, 3.0), "wake": (1, 5.0)}
+
+
+def test_command_seconds_reads_each_form():
+    log = "flow: 72 s wall, 86.11 s CPU\nreset_rtl CPU time: 0.11 s\nCPU time of the bench: 43.5 s\n"
+    assert bench_times.command_seconds(log) == pytest.approx(129.72)
+
+
+def test_command_without_a_time_fails(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("gain_error_db = 0.028\n")
+    with pytest.raises(ValueError):
+        bench_times.bench_seconds(str(tmp_path))
