@@ -23,34 +23,40 @@ The amplifier uses complementary noise cancelling. An nMOS common-gate (CG) devi
 
 ## Results
 
-Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, and every bench simulates its C-only extraction in place of its schematic. The figures below come from `signoff run signoff/ditan.toml` and `signoff sim signoff/ditan.toml wake` on 2026-12-23 at commits 0d5c50f (every row but the wake rows) and 2948920 (the wake rows, after two bias filter resistors changed; small-signal figures were rerun at tt and ss_hot and did not move), with the worst corner and the typical value. The clean-clone CI run named under CI time repeats them. There is no model yet.
+Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, and every bench simulates its C-only extraction in place of its schematic. The sequencer runs as its synthesised netlist on the kit cells' transistors in the whole-circuit benches, and as RTL and gate netlist in Icarus in its own benches. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit b5ead4b (2026-12-23), with the worst corner and the typical value. `doc/datasheet.md` has every row at every corner, generated from the same run.
 
 | Row | Limit | Worst (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
-| Gain, rf_in to out_p - out_n, 50 to 860 MHz | >= 12 dB | 15.44 dB (ss_cold) | 16.53 dB | extracted core | met |
-| Noise figure, 100 to 860 MHz, source at 290 K | <= 5 dB | 4.76 dB (ss_hot) | 3.63 dB | extracted core | met |
-| S11, 50 to 860 MHz | <= -7 dB | -7.76 dB (ss_hot) | -9.75 dB | extracted core | met |
-| Output imbalance at 500 MHz, 30 mismatch samples | <= 1.5 dB | 1.01 dB (ss_cold) | | extracted core | met |
-| Active power | <= 22 mW | | 17.83 mW | extracted core | met |
-| Sleep current, both supplies, clock running, by en and by rst_n | <= 5 uA | 1.60 uA (ff_hot) | | extracted core | met |
+| Gain, rf_in to out_p - out_n, 50 to 860 MHz | >= 12 dB | 15.44 dB (ss_cold) | 16.52 dB | extracted core | met |
+| Noise figure, 100 to 860 MHz, source at 290 K | <= 5 dB | 4.79 dB (ss_hot) | 3.65 dB | extracted core | met |
+| S11, 50 to 860 MHz | <= -7 dB | -7.61 dB (ss_hot) | -9.56 dB | extracted core | met |
+| Output imbalance at 500 MHz, 30 mismatch samples | <= 1.5 dB | 0.75 dB (ss_hot) | 0.44 dB | extracted core | met |
+| Active power | <= 22 mW | 21.90 mW (tt, low resistors, crossing row) | 17.88 mW | extracted core | met |
+| Sleep current, both supplies, clock running, by en and by rst_n | <= 5 uA | 1.61 uA (ff_hot) | 0.17 uA | extracted core | met |
 | Input 1 dB compression at 500 MHz (stretch) | >= -12 dBm | | -8.18 dBm | extracted core | met |
 | Bias start-up settling, gaps of 2, 5 and 40 ns included | <= 500 ns | 91.5 ns (ss_hot) | 71.0 ns | schematic (bias alone) | met |
 | Reference current after start-up | >= 10 uA | 32.2 uA (ss_cold) | 49.1 uA | schematic (bias alone) | met |
 | Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.42 (ss_hot) | 1.57 | extracted core | met |
 | Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 16.12 dB (ss_cold) | 16.99 dB | extracted core | met |
-| en rising to ready rising | <= 1000 ns | 801.7 ns (ss_cold) | 800.9 ns | extracted core | met |
-| Gain at ready against its settled value | <= 1 dB | 0.71 dB (ss_cold) | | extracted core | met |
+| en rising to ready rising | <= 1000 ns | 921.6 ns (ss_cold) | 920.8 ns | extracted core | met |
+| Gain at ready against its settled value | <= 1 dB | 0.14 dB (ss_cold) | 0.04 dB | extracted core | met |
+| Model gain at 500 MHz against the transistors | <= 0.5 dB | 0.038 dB (ff_hot) | 0.028 dB | model and extracted core | met |
+| Sequencer self-checking bench failures | 0 | | 0 | RTL in Icarus | met |
+| Sequencer unknown outputs after reset | 0 | | 0 | RTL and gate netlist in Icarus | met |
+| Sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 3.144 ns | | routed sequencer (OpenROAD) | met |
+| Sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.209 ns | | routed sequencer (OpenROAD) | met |
+| Sequencer routing and antenna violations | 0 | 0 | | routed sequencer (OpenROAD) | met |
 | Gain with bias_en held low (own row) | <= -20 dB | | -35.2 dB | extracted core | met |
-| vccd to output transfer, 25 to 100 MHz (own row) | <= -50 dB | -158.4 dB (ss_hot) | | extracted core | met |
-| Output common mode at ready against settled (own row) | <= 20 mV | 34.2 mV (ss_hot) | 12.9 mV | extracted core | missed, pending |
-| Differential output at ready against settled (own row) | <= 10 mV | 61.3 mV (ss_cold) | | extracted core | missed, pending |
+| vccd to output transfer, 25 to 100 MHz (own row) | <= -50 dB | -157.6 dB (ss_hot) | -166.6 dB | extracted core | met |
+| Output common mode at ready against settled (own row) | <= 20 mV | 4.53 mV (ss_cold) | 1.46 mV | extracted core | met |
+| Differential output at ready against settled (own row) | <= 10 mV | 1.30 mV (ss_hot) | 1.07 mV | extracted core | met |
 | Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 75.7 mV (ff_hot) | 162.9 mV | extracted core | met |
 | Core input capacitance asleep (`signoff/ditan_core.toml`) | <= 2 pF | 1.45 pF (ss_cold) | | extracted core | met |
 | Core area (`signoff/ditan_core.toml`) | goal 60,000 um2 | 37,680 um2 | | drawn core | met |
 
-`signoff/ditan_crossings.toml` holds the crossings where a case once failed: NF at ff, 105 C, 1.62 V, low resistors (4.66 dB); power at tt with low resistors (21.84 mW); headroom at ss, 1.62 V, low resistors, cold and hot (50.8 and 82.8 mV); and the whole circuit with vdd and vccd apart when cold. The crossing table, the 200-sample mismatch record, the noise breakdowns and the device-voltage record are in `doc/design_notes.md`. The core passes DRC in both decks and LVS in `signoff run signoff/ditan_core.toml`.
+`signoff/ditan_crossings.toml` holds the crossings where a case once failed: NF at ff, 105 C, 1.62 V, low resistors (4.68 dB); power at tt with low resistors (21.90 mW); headroom at ss, 1.62 V, low resistors, cold and hot (50.8 and 82.8 mV); and the whole circuit with vdd and vccd apart when cold (gain 16.12 dB, output levels at ready 5.0 and 1.1 mV). All three configurations end in SIGNOFF PASS, and the four planted faults (core circuit, buffer circuit that moves a model figure, core layout, sequencer logic) are caught. The crossing table, the 200-sample mismatch record, the noise breakdowns and the device-voltage record are in `doc/design_notes.md`.
 
-The real-number model, the sequencer's testbench, reset test and flow, the datasheet and the model and logic faults are not built yet. `signoff/pending` lists each of them and each missed row with its best figure, and `make check` prints that list after the sign-off runs.
+`signoff/pending` holds one open item, the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages`), and `make check` prints that list after the sign-off runs.
 
 ## Sign-off
 
@@ -60,30 +66,34 @@ The project needs the `signoff` command, which is installed on the machine and t
 |---|---|
 | `make` | synthesises the sequencer, maps it to the kit's cell subcircuits in `build/`, and runs the wake bench at tt |
 | `make layout` | draws the core with Magic into `build/layout/ditan_core.gds` |
-| `make test` | tests of the measures, the post-processing and the netlist mapper (pytest, with ngspice for the known-answer decks) |
-| `make check` | the layout and the tests, then `signoff run` on every configuration in `signoff/`, the CPU time of each bench, and `signoff/pending` |
+| `make test` | tests of the measures, the post-processing, the netlist mapper, the model bench, the flow figures and the datasheet scripts (pytest, with ngspice and Icarus) |
+| `make sequencer-bench`, `make sequencer-reset`, `make sequencer-flow` | the sequencer's self-checking bench, its reset test, and the OpenROAD flow on sky130hd |
+| `make model` | the model bench at tt: block runs, the model in Icarus, and the transistors beside it |
+| `make datasheet PLOTS=doc` | the datasheet's row tables and curves, renewed from the last sign-off run under `build/signoff` |
+| `make check` | the layout and the tests, then `signoff run` on every configuration in `signoff/`, the CPU time of each bench, `signoff/pending`, and the datasheet curves into `build/plots` |
 | `signoff sim signoff/ditan.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-The test command is `make check`. `.ci/run` installs the Python packages in `requirements.txt`, runs `make check`, and fails on SIGNOFF FAIL or ERROR. Besides `signoff` it uses ngspice, Yosys (with read_slang), Magic, netgen, KLayout, Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`.
+The test command is `make check`. `.ci/run` installs the Python packages in `requirements.txt`, runs `make check`, and fails on SIGNOFF FAIL or ERROR. Besides `signoff` it uses ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with the stock flow under `$FLOW_HOME`, GNU time (installed by `.ci/run` when missing), Magic, netgen, KLayout, Python 3 with NumPy and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 008163b, with an empty HOME and the shared lock beside it, passed on 8 cores in 660 s of wall time and 38.6 CPU-minutes of user time (synthesis, layout and tests included): 100 tests passed, SIGNOFF OPEN for `ditan` and `ditan_crossings`, SIGNOFF PASS for `ditan_core`. The ngspice analysis CPU time of the main benches, summed over their runs, from the same run:
+`.ci/run` on a clean clone of commit b5ead4b, with an empty HOME and the shared lock beside it, passed on 8 cores in 912 s of wall time and 53.1 CPU-minutes of user time (synthesis, layout, flow and tests included): 156 tests passed, and `ditan`, `ditan_core` and `ditan_crossings` each ended in SIGNOFF PASS. The CPU time of the main benches, summed over their runs, from the same run (ngspice analysis time for decks, the time that a command bench reports for its own steps):
 
 | Configuration | Bench | Runs | CPU s |
 |---|---|---|---|
-| ditan | wake | 4 | 1105.0 |
-| ditan | startup | 4 | 165.6 |
-| ditan | compression | 1 | 55.6 |
-| ditan | power | 1 | 53.7 |
-| ditan | sleep | 4 | 45.7 |
-| ditan | all 159 runs | 159 | 1431.3 |
-| ditan_crossings | wake | 2 | 570.9 |
-| ditan_crossings | power | 1 | 60.1 |
-| ditan_crossings | all | 6 | 631.2 |
+| ditan | wake | 4 | 1488.3 |
+| ditan | startup | 4 | 191.2 |
+| ditan | model | 4 | 163.4 |
+| ditan | sequencer_flow | 1 | 86.1 |
+| ditan | power | 1 | 68.1 |
+| ditan | compression | 1 | 61.3 |
+| ditan | sleep | 4 | 47.1 |
+| ditan | all 166 runs | 166 | 2112.8 |
+| ditan_crossings | wake | 2 | 738.3 |
+| ditan_crossings | all | 6 | 801.4 |
 | ditan_core | core_input | 4 | 0.1 |
 
-The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. Later commits change only documents, the post-processing helper shared by the wake and compression measures (a refactor covered by its tests) and the tool list of `.ci/run`.
+The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. The wake deck now takes about 6 CPU-minutes a corner, over the plan's 4, because the start pulse and the later ready lengthen its transient. Later commits change only documents and the CPU-time report, which since counts the command benches.
 
 ## Ports
 
@@ -106,10 +116,13 @@ The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. La
 | `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, `ditan_control` (control nets re-buffered on vdd), `ditan_wake` (X pull-down during the start pulse), and the two levels `ditan_analog` and `ditan` |
 | `layout/` | the Magic script that draws `ditan_core` on the kit's generators (`make layout`, GDS in `build/layout/`, never committed) and the KLayout script that renders `doc/ditan_core.png` (`make layout-png`) |
 | `rtl/ditan_sequencer.sv` | the wake-up sequencer |
-| `scripts/` | the sequencer's synthesis script, the netlist mapper, the bench CPU-time report, the noise breakdown, the mismatch summary and the device-voltage report |
+| `tb/` | the sequencer's self-checking testbench, its reset test and the script that runs them in Icarus |
+| `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
+| `model/` | the real-number model `ditan_model.sv` and its testbenches |
+| `scripts/` | the sequencer's synthesis script, the netlist mapper, the model bench, the flow figures, the bench CPU-time report, the datasheet plots and tables, the noise breakdown, the mismatch summary and the device-voltage report |
 | `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, Python post-processing in `benches/post/`, and in `benches/corners/` the configurations that `make crossings` and `make device-voltages` run outside CI |
 | `signoff/` | the configurations (`ditan.toml` for the whole design, `ditan_core.toml` for the drawn core, `ditan_crossings.toml` for the crossings that once failed), the locked limits and the pending list |
 | `tests/` | unit tests of the scripts, known-answer decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the review table, the design notes with the crossing, mismatch, noise and device-voltage records, and the picture of the drawn core |
+| `doc/` | the datasheet with its curves (made by `scripts/plots.py` and `scripts/datasheet_table.py` from a named sign-off run), the review table, the design notes with the crossing, mismatch, noise and device-voltage records, and the picture of the drawn core |
 
 Targets outside CI: `make crossings`, `make mismatch`, `make noise-breakdown CORNER=ss_hot` and `make device-voltages`.
