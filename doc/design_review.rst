@@ -65,8 +65,8 @@ The plan was reviewed on paper before design work, by readers who had only the s
    * - 11
      - The logic raised ready at 20 counted cycles against 18 in the budget.
      - minor
-     - Ready at 18 counted cycles after the synchroniser.
-     - ``wake`` bench (ready_ns). Exists.
+     - Ready at 18 counted cycles after the synchroniser. The output-level repair (R5) later moved ready to 20 counted cycles after start, about 921 ns after en, inside the 1000 ns limit.
+     - ``wake`` bench (ready_ns, row wake_time) at every corner, and the ``sequencer`` bench, which checks ready against the RTL's parameters.
    * - 12
      - S11 near -10 dB rather than -12 dB with about 2 pF at X.
      - minor
@@ -93,7 +93,7 @@ The plan was reviewed on paper before design work, by readers who had only the s
      - The CG pair is budgeted at that crossing, and headroom, gain and balance are run there before the core is drawn.
      - The crossings run (``make crossings``, table in the design notes) and the headroom rows of ``signoff/ditan_crossings.toml``.
 
-The first circuit was then read again with short runs of its own benches and of independent decks at the locked corners and the crossings, and the revised plan went through one more reading. The cases below come from that pass. R1 to R8 are the repairs carried into the corners step.
+The first circuit was then read again with short runs of its own benches and of independent decks at the locked corners and the crossings, and the revised plan went through one more reading. The cases below come from that pass. R1 to R8 are the repairs carried into the corners step. The numbered findings of that pass appear as R1 (findings 11 and 16), R2 (12), R3 (13), N1 (14 and 18), N2 (15) and R8 (17), and its minor findings as R4 to R7, M1 to M3 and S1 and S2.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +186,30 @@ The same reading listed cases for the sequencer's own benches. Each is a case of
      - serious
      - Outputs gated with bias_en, flops with asynchronous clears.
      - ``sequencer_reset`` test: no X or Z output on any cycle from the release of reset, with en low and with en high at reset, on the RTL and on the gate netlist.
+
+The minor findings of the same pass that name no repair number:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The follower tail kept 44 mV of Vds - Vdsat at ff_hot, and the follower-level source 2 mV at ss, -40 C, 1.62 V with low resistors.
+     - minor
+     - A wider tail (design notes, Buffer) and an LVT foot diode in the level replica (design notes, Corners step).
+     - ``headroom`` bench at every corner (stretch row, 75.7 mV worst) and the crossing row ``headroom_low_supply_low_resistors`` (50.8 mV).
+   * - M2
+     - The crossing list lacked ff with high resistors and vdd apart from vccd.
+     - minor
+     - Both added to the crossings.
+     - ``make crossings`` (table in the design notes) and the crossing rows with vdd and vccd apart in ``signoff/ditan_crossings.toml``.
+   * - M3
+     - Asleep, out_p and out_n float.
+     - minor
+     - Kept floating: a pull-down added 3 uA of follower leakage at ff_hot (design notes, Corners step). The outputs settle where the follower and tail leakages meet, and the wake bench starts from that state.
+     - ``sleep`` bench at every corner, and the ``wake`` bench's output levels at ready.

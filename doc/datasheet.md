@@ -1,6 +1,6 @@
 # DITAN datasheet
 
-DITAN is a hard macro for a cable and terrestrial TV tuner on SKY130. It takes a single-ended 50 ohm input from 50 to 860 MHz and gives a differential output of about 16.5 dB of voltage gain, with a noise figure of 3.2 to 3.6 dB at the typical corner. It needs no inductor. The input is matched by a complementary common-gate stack (an nMOS common-gate device over a pMOS one, sharing one current), and a complementary common-source pair senses the same node with the opposite sign, so the common-gate noise cancels at the differential output while the two sides form the balun. A constant-gm bias with its own start-up sets every current, source followers drive the mixer, and a small synthesised sequencer on its own supply wakes the macro in about 800 ns.
+DITAN is a hard macro for a cable and terrestrial TV tuner on SKY130. It takes a single-ended 50 ohm input from 50 to 860 MHz and gives a differential output of 16.5 to 17.3 dB of voltage gain, with a noise figure of 3.2 to 3.7 dB at the typical corner (extracted core, from the sign-off run named under Electrical characteristics). It needs no inductor. The input is matched by a complementary common-gate stack (an nMOS common-gate device over a pMOS one, sharing one current), and a complementary common-source pair senses the same node with the opposite sign, so the common-gate noise cancels at the differential output while the two sides form the balun. A constant-gm bias with its own start-up sets every current, source followers drive the mixer, and a small synthesised sequencer on its own supply wakes the macro in about 800 ns.
 
 ```
             1 nF (off-chip)
@@ -154,7 +154,7 @@ Asleep, by en low or by rst_n low, every bias line is parked, the common-source 
 
 ![Drawn core](ditan_core.png)
 
-The core (the two common-gate devices, the common-source pair, their res_high_po loads, the coupling MIMs and the fast-charge switches) is drawn by a Magic script on the kit's device generators. It measures 157.3 x 239.3 um, 37,680 um2, and passes both DRC decks and LVS. The followers, bias, start-up, control buffers and the sequencer are not drawn yet.
+The core (the two common-gate devices, the common-source pair, their res_high_po loads, the coupling MIMs and the fast-charge switches) is drawn by a Magic script on the kit's device generators. It measures 157.3 x 239.3 um, 37,680 um2 (the area figure of `signoff run signoff/ditan_core.toml` in the same sign-off run), and passes both DRC decks and LVS there. The followers, bias, start-up, control buffers and the sequencer are not drawn yet.
 
 ## Real-number model
 

@@ -132,6 +132,11 @@ start, fast and ready follow the second synchroniser stage, and one sky130_fd_sc
 - **Slow model asleep.** The model cleared its delay line on every 10 ps step while asleep (17 s in vvp). It clears once per sleep (4 s).
 - **Sequencer transient at a 1 ns step** let a clock edge through the gate that finer steps hold back, so ready came 40 ns early. The bench uses 0.2 ns.
 
+## Benches after the output-level repair
+
+- **The power bench printed nothing.** With ready at about 921 ns after en, ready crossed at 1021 ns into the bench, after the start of the averaging window at 1000 ns, and the bench refused the figure as it should. The window now runs from 1100 to 1300 ns, and the known-answer case with ready inside the window moved with it.
+- **The startup bench stopped on an unknown subcircuit.** ditan_control gained the start_b output for the CS gate holds, and the bench's gap cases still used the old port list. They take the new list, and their start pulse lasts eleven cycles, as the sequencer now gives it; the figures did not move (91.5 ns worst settling, 32.2 uA lowest current).
+
 ## Records
 
 ### Crossings
