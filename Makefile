@@ -69,8 +69,11 @@ mismatch: sequencer
 # Every bench once at every crossing of the ranges, outside CI; the figures go into the design notes.
 CROSSING_BENCHES := gain match noise balance stability headroom startup supply power sleep wake
 
-crossings: sequencer
-	signoff sim benches/corners/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
+# CROSSING_CORNERS narrows the run, for example to the skewed corners.
+CROSSING_CORNERS ?=
+
+crossings: sequencer layout
+	signoff sim benches/corners/crossings.toml $(CROSSING_BENCHES) $(if $(CROSSING_CORNERS),--corner $(CROSSING_CORNERS)) -j 4 --out build/crossings 2>&1 | tee build/crossings.log
 
 # DEVICE VOLTAGES
 # The wake bench at ff_hot with every analog node saved, and the largest voltage across each device.

@@ -13,6 +13,11 @@ if gain_500m_db gt 0
   meas ac imbalance_db find imbalance at=500e6
   meas ac imbalance_signed_db find imbalance_signed at=500e6
   meas ac phase_error_deg find phase_error at=500e6
+
+  * PHASE OVER THE BAND
+  ac lin 82 50e6 860e6
+  let band_phase_error = abs(180 - abs(180 / pi * (ph(v(out_p)) - ph(v(out_n)))))
+  meas ac phase_band_max_deg max band_phase_error
 else
   echo "balance: gain at 500 MHz is below unity, so the outputs are not compared"
 end
