@@ -91,6 +91,12 @@ def test_worst_of_nothing_fails():
         measure.worst({}, "max")
 
 
+@pytest.mark.parametrize("pick", ["Max", "maximum", "largest", ""])
+def test_worst_refuses_an_unknown_pick(pick):
+    with pytest.raises(MeasureError, match="pick"):
+        measure.worst({"a": 3.0, "b": 5.0}, pick)
+
+
 # RECORDS
 
 def test_record_round_trip(tmp_path):

@@ -83,7 +83,17 @@ def test_worst_case_in_either_order(taus, slowest):
     settle, final = startup.measure(waves(taus), SUPPLY)
     assert max(settle, key=settle.get) == slowest
     assert settle[slowest] == pytest.approx(30e-9 * np.log(20), rel=0.02)
-    assert min(final.values()) == pytest.approx(50e-6, rel=0.01)
+    assert startup.summary(settle, final)["settle_ns"] == pytest.approx(30 * np.log(20), rel=0.02)
+
+
+# The slowest case and the lowest current come from different cases, so a swapped pick reads the other one.
+@pytest.mark.parametrize("order", [("wake", "gap5"), ("gap5", "wake")])
+def test_summary_takes_the_slowest_settling_and_the_lowest_current(order):
+    settle = {"wake": 60e-9, "gap5": 25e-9}
+    final = {"wake": 48e-6, "gap5": 41e-6}
+    figures = startup.summary({name: settle[name] for name in order}, {name: final[name] for name in order})
+    assert figures["settle_ns"] == pytest.approx(60.0)
+    assert figures["ref_ua"] == pytest.approx(41.0)
 
 
 # REFUSED RECORDS

@@ -108,6 +108,8 @@ def gain_db(waves, frequency, start, periods, min_source=0.0):
 
 def worst(values, pick):
     """Largest or smallest of named values, with the name that gave it."""
+    if pick not in ("max", "min"):
+        raise MeasureError(f"unknown worst-case pick {pick!r}")
     if not values:
         raise MeasureError("no values to pick a worst from")
     chooser = max if pick == "max" else min

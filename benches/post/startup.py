@@ -52,6 +52,11 @@ def measure(waves, supply, logic_supply=None):
     return settle, final
 
 
+def summary(settle, final):
+    """Slowest settling and lowest reference current over the cases."""
+    return {"settle_ns": worst(settle, "max")[1] * 1e9, "ref_ua": worst(final, "min")[1] * 1e6}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -62,8 +67,9 @@ def main():
         print(f"settle_{name}_ns = {settle[name] * 1e9:.2f}")
         print(f"ref_{name}_ua = {final[name] * 1e6:.3f}")
     print(f"ref_alone_ua = {waves['i_ref'][-1] * 1e6:.3f}")
-    print(f"settle_ns = {worst(settle, 'max')[1] * 1e9:.2f}")
-    print(f"ref_ua = {worst(final, 'min')[1] * 1e6:.3f}")
+    figures = summary(settle, final)
+    print(f"settle_ns = {figures['settle_ns']:.2f}")
+    print(f"ref_ua = {figures['ref_ua']:.3f}")
     return 0
 
 
