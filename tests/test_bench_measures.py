@@ -1,9 +1,11 @@
+import math
 import os
 import re
 import shutil
 import subprocess
 import tempfile
 
+import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -66,8 +68,35 @@ def test_no_imbalance_from_a_dead_amplifier():
     assert "imbalance_db" not in run_case("balance_dead.sp")
 
 
-def test_stability_of_a_matched_pad():
-    assert run_case("stability_known.sp")["mu_min"] == pytest.approx(3.98, abs=0.03)
+# STABILITY
+
+def stability_known_s(frequency):
+    """S-parameters of tests/cases/stability_known.sp behind the bench's port-2 DC blocks."""
+    omega = 2 * math.pi * frequency
+    series = 1 / (10 + 1j * omega * 2e-6)
+    admittance = np.array([[1 / 300 + series, -series], [-series - 5e-3, 1 / 68 + series]])
+    impedance = np.linalg.inv(admittance)
+    impedance[1, 1] += 2 / (1j * omega * 1e-6)
+    identity = np.eye(2)
+    return (impedance - 50 * identity) @ np.linalg.inv(impedance + 50 * identity)
+
+
+def edwards_sinsky(s11, s12, s21, s22, conjugate=True):
+    delta = s11 * s22 - s12 * s21
+    s11_term = s11.conjugate() if conjugate else s11
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * s11_term) + abs(s12 * s21))
+
+
+def test_stability_of_an_asymmetric_two_port():
+    # The case's mu rises from the first point of the sweep, so mu_min is its value at 10 MHz.
+    (s11, s12), (s21, s22) = stability_known_s(10e6)
+    mu = edwards_sinsky(s11, s12, s21, s22)
+    mu_prime = edwards_sinsky(s22, s21, s12, s11)
+    without_conjugate = edwards_sinsky(s11, s12, s21, s22, conjugate=False)
+    assert mu == pytest.approx(3.779, abs=0.001)
+    assert mu_prime == pytest.approx(1.360, abs=0.001)
+    assert without_conjugate == pytest.approx(2.006, abs=0.001)
+    assert run_case("stability_known.sp")["mu_min"] == pytest.approx(mu, rel=1e-3)
 
 
 def test_power_from_both_supplies():

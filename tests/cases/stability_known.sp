@@ -1,7 +1,9 @@
-* Known answer for the stability measure: a matched 6 dB pad from ext to out_p, with out_n grounded, has mu = 1 / |S21|^2 = 4
-rshunt_in ext 0 150.48
-rseries ext out_p 37.35
-rshunt_out out_p 0 150.48
+* Known answer for the stability measure: an asymmetric, mismatched, non-reciprocal two-port from ext to out_p, with out_n grounded, whose mu is lowest at 10 MHz
+rshunt_in ext 0 300
+lseries ext mid 2u
+rseries mid out_p 10
+rshunt_out out_p 0 68
+gforward 0 out_p ext 0 5m
 vground out_n 0 0
 .include benches/measure/stability.spice
 .end
