@@ -12,23 +12,36 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
-def run_case(name):
-    """Figures printed by ngspice for a known-answer deck that includes a bench's measure."""
+def run_deck(name):
+    """Figures and output of a known-answer deck that includes a bench's measure; a run that fails is a failed test."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = os.path.join("tests", "cases", name)
+    if not os.path.isfile(os.path.join(ROOT, deck)):
+        pytest.fail(f"no deck {deck}")
 
     # The measures write their curves beside the run, so each case runs in a folder of its own.
     with tempfile.TemporaryDirectory() as folder:
         for part in ("benches", "tests"):
             os.symlink(os.path.abspath(os.path.join(ROOT, part)), os.path.join(folder, part))
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice {deck} exited with {result.returncode}: {result.stderr.strip()[-500:]}")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures, result.stdout + result.stderr
+
+
+def run_case(name):
+    return run_deck(name)[0]
+
+
+def test_a_missing_deck_fails_its_test():
+    with pytest.raises(pytest.fail.Exception, match="no deck"):
+        run_deck("absent.sp")
 
 
 def test_gain_of_a_known_differential_pair():
@@ -50,7 +63,9 @@ def test_noise_figure_half_shunt_noise():
 
 
 def test_noise_figure_without_its_source_resistor_gives_no_figure():
-    assert "nf_max_db" not in run_case("noise_renamed.sp")
+    figures, output = run_deck("noise_renamed.sp")
+    assert "nf_max_db" not in figures
+    assert "onoise_rsrc is not available" in output
 
 
 @pytest.mark.parametrize(
@@ -65,7 +80,10 @@ def test_imbalance_in_either_order(case, phase, sign):
 
 
 def test_no_imbalance_from_a_dead_amplifier():
-    assert "imbalance_db" not in run_case("balance_dead.sp")
+    figures, output = run_deck("balance_dead.sp")
+    assert "imbalance_db" not in figures
+    assert "balance: gain at 500 MHz is below unity" in output
+    assert figures["gain_500m_db"] == pytest.approx(-33.98, abs=0.01)
 
 
 # STABILITY
@@ -103,16 +121,16 @@ def test_power_from_both_supplies():
     assert run_case("power_known.sp")["active_mw"] == pytest.approx(19.8, abs=0.01)
 
 
-def test_power_needs_ready_before_its_window():
-    assert "active_mw" not in run_case("power_not_ready.sp")
-
-
-def test_power_needs_ready_to_rise():
-    assert "active_mw" not in run_case("power_ready_low.sp")
-
-
-def test_power_needs_an_awake_front_end():
-    assert "active_mw" not in run_case("power_asleep.sp")
+@pytest.mark.parametrize("case, refusal", [
+    ("power_not_ready.sp", "power: ready did not rise before the averaging window"),
+    ("power_ready_low.sp", "power: ready never rose"),
+    ("power_asleep.sp", "power: X sits at 1.75 V, so the front end is not awake"),
+])
+def test_power_refuses_a_front_end_that_is_not_ready(case, refusal):
+    figures, output = run_deck(case)
+    assert "active_mw" not in figures
+    assert refusal in output
+    assert figures["i_vdd"] == pytest.approx(-10e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("case, by_en, by_reset", [("sleep_known.sp", 3.0, 4.0), ("sleep_known_reversed.sp", 4.0, 3.0)])
@@ -125,4 +143,7 @@ def test_sleep_current_takes_the_worse_way_to_sleep(case, by_en, by_reset):
 
 
 def test_sleep_current_flowing_backwards_gives_no_figure():
-    assert "idd_ua" not in run_case("sleep_backwards.sp")
+    figures, output = run_deck("sleep_backwards.sp")
+    assert "idd_ua" not in figures
+    assert "sleep: a supply current was not measured or flows backwards" in output
+    assert figures["i_vdd"] == pytest.approx(2e-6, rel=1e-3)

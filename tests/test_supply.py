@@ -1,6 +1,6 @@
 import pytest
 
-from test_bench_measures import run_case
+from test_bench_measures import run_case, run_deck
 
 
 def test_ripple_of_a_known_high_pass_peaks_at_the_band_edge():
@@ -11,4 +11,7 @@ def test_ripple_of_a_known_high_pass_peaks_at_the_band_edge():
 
 
 def test_no_ripple_from_a_dead_amplifier():
-    assert "ripple_db" not in run_case("supply_dead.sp")
+    figures, output = run_deck("supply_dead.sp")
+    assert "ripple_db" not in figures
+    assert "supply: gain at 500 MHz is below unity" in output
+    assert figures["gain_500m_db"] == pytest.approx(-40.0, abs=0.01)
