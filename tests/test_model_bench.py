@@ -143,6 +143,41 @@ def test_buffer_load_pi_from_the_admittance_matrix():
 
 # PARAMETER FILE
 
+W_FIT = 2 * math.pi * 500e6
+BUFFER = {"gain_a": 0.448 - 0.054j, "gain_a_mid": 0.452 - 0.01j, "gain_a_low": 0.12 + 0.2j, "out_level": 0.65,
+          "y_aa": complex(-8e-6, W_FIT * 0.777e-12), "y_ab": complex(-8e-6, -W_FIT * 0.741e-12),
+          "buffer_noise_100m": 1.3e-18, "buffer_noise_500m": 1.16e-18, "buffer_noise_860m": 1.11e-18}
+CORE_NOISE = {"y_x": 0.0163 + 0.0051j, "core_excess_100m": 0.89, "core_excess_500m": 0.92, "core_excess_860m": 1.03}
+DRAIN_GAINS = {"cgn": 6.7, "cgp": 2.8, "csn": -4.8, "csp": -3.0}
+SIDE_POLES = {"cgn": 1.5e9, "cgp": 1.5e9, "csn": 2.5e9, "csp": 2.5e9}
+
+
+# Flat drains up to 20 MHz and one pole a side at 500 MHz, so the side sums and their fits have
+# hand values: K_p = 6.7 + w 2.8 and K_n = -4.8 - w 3.0, with the pole of each side.
+@pytest.mark.parametrize("weight", [2 / 3, 3 / 2])
+def test_parameters_with_unequal_summing_gains(weight):
+    buffer = dict(BUFFER, gain_b=weight * BUFFER["gain_a"])
+    core = dict(CORE_NOISE)
+    for drain, gain in DRAIN_GAINS.items():
+        core[f"h_{drain}"] = gain / (1 + 1j * 500e6 / SIDE_POLES[drain])
+        core[f"h_{drain}_mid"] = complex(gain)
+        core[f"h_{drain}_low"] = complex(gain)
+    params = model_bench.model_parameters(buffer, core, 20)
+
+    assert params["weight_b"] == pytest.approx(weight, rel=1e-9)
+    for drain, gain in DRAIN_GAINS.items():
+        assert params[f"drain_gain_{drain}"] == pytest.approx(gain, rel=1e-9)
+    side_p = params["drain_gain_cgn"] + params["weight_b"] * params["drain_gain_cgp"]
+    side_n = params["drain_gain_csn"] + params["weight_b"] * params["drain_gain_csp"]
+    assert side_p == pytest.approx(6.7 + weight * 2.8, rel=1e-9)
+    assert side_n == pytest.approx(-4.8 - weight * 3.0, rel=1e-9)
+    for side, pole in (("p", 1.5e9), ("n", 2.5e9)):
+        assert params[f"core_pole_{side}_hz"] == pytest.approx(pole, rel=1e-6)
+        assert params[f"core_zero_{side}_hz"] == 0.0
+        assert params[f"core_low_{side}_hz"] == 0.0
+        assert params[f"core_delay_{side}_ps"] == pytest.approx(model_bench.MIN_DELAY_S * 1e12, abs=1e-6)
+
+
 def test_parameter_names_match_the_model():
     w = 2 * math.pi * 500e6
     buffer = {"gain_a": 0.448 - 0.054j, "gain_b": 0.448 - 0.054j, "gain_a_mid": 0.452 - 0.01j,
