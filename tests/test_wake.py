@@ -60,7 +60,13 @@ def test_output_levels_at_ready(out_p_step, out_n_step, common, differential):
 def test_gain_step_at_ready_is_seen():
     waves = wake_record(800e-9, 13.0, 15.0, settle_tau=8e-9)
     result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
-    assert 0.3 < result["gain_error_db"] < 2.0
+
+    # The window after ready reads the mean of the tone's envelope over its ten periods.
+    after = np.linspace(0, wake.WINDOW_S, 20001)
+    envelope = 10 ** ((15.0 - 2.0 * np.exp(-after / 8e-9)) / 20)
+    expected = 15.0 - 20 * math.log10(np.mean(envelope))
+    assert expected == pytest.approx(0.720, abs=0.001)
+    assert result["gain_error_db"] == pytest.approx(expected, abs=0.01)
 
 
 def test_slow_wake_is_not_settled():
