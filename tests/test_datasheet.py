@@ -80,6 +80,22 @@ def test_table_takes_the_worst_sample_and_names_sources(tmp_path):
     assert "Figures from run X." in text
 
 
+# A max row takes its largest sample and a min row its smallest, whichever comes first in the file.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_table_takes_the_worst_sample_in_either_order(tmp_path, reverse):
+    samples = [("gain", "ss_hot sample 1", "13.2"), ("gain", "ss_hot sample 2", "12.4"),
+               ("imbalance", "tt sample 1", "0.9"), ("imbalance", "tt sample 2", "0.2")]
+    if reverse:
+        samples.reverse()
+    config = write(tmp_path / "ditan.toml", CONFIG)
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
+                   + "".join(f"{row},{where},{value},dB,schematic\n" for row, where, value in samples))
+    lines = datasheet_table.table(config, values)
+    assert any(line.startswith("| gain | >= 12 | dB | not measured | 12.40 (2 samples) | not measured |")
+               for line in lines)
+    assert any(line.startswith("| imbalance | <= 1.5 | dB | 0.9 (2 samples) | not measured |") for line in lines)
+
+
 def test_table_refuses_an_unreadable_value(tmp_path):
     config = write(tmp_path / "ditan.toml", CONFIG)
     values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\ngain,tt,nan?,dB,schematic\n")
@@ -110,3 +126,27 @@ def test_curve_reader_refuses_a_missing_file(tmp_path):
 def test_curve_reader_reads_named_columns(tmp_path):
     path = write(tmp_path / "gain_curve.txt", " frequency gain_db\n 5e7 16.1\n 6e7 16.0\n")
     assert plots.read_columns(path) == {"frequency": [5e7, 6e7], "gain_db": [16.1, 16.0]}
+
+
+# WORST CORNER OF A CURVE
+
+def write_curves(run, bench, name, curves):
+    for corner, values in curves.items():
+        folder = run / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        rows = "".join(f" {50e6 + 100e6 * index:g} {value}\n" for index, value in enumerate(values))
+        (folder / f"{bench}_curve.txt").write_text(f" frequency {name}\n" + rows)
+
+
+@pytest.mark.parametrize("low, high", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_plots_take_the_worst_corner_in_either_order(tmp_path, low, high):
+    curves = {"tt": [16.5, 16.4], "ss_hot": [15.9, 15.8], low: [15.6, 15.2], high: [17.3, 17.4]}
+    write_curves(tmp_path, "gain", "gain_db", curves)
+    assert plots.worst(str(tmp_path), "gain", "gain_db", min) == low
+    assert plots.worst(str(tmp_path), "gain", "gain_db", max) == high
+
+
+def test_plots_refuse_a_missing_corner(tmp_path):
+    write_curves(tmp_path, "gain", "gain_db", {"tt": [16.5], "ss_cold": [15.2], "ss_hot": [15.8]})
+    with pytest.raises(SystemExit, match="ff_hot"):
+        plots.worst(str(tmp_path), "gain", "gain_db", min)
