@@ -1,6 +1,7 @@
 import pytest
 
 import bench_times
+from test_bench_measures import run_deck
 
 
 def test_run_seconds_adds_runs_separated_by_reset():
@@ -32,3 +33,15 @@ def test_command_without_a_time_fails(tmp_path):
     (folder / "command.log").write_text("gain_error_db = 0.028\n")
     with pytest.raises(ValueError):
         bench_times.bench_seconds(str(tmp_path))
+
+
+def test_sleep_bench_reports_both_runs():
+    _, output = run_deck("sleep_known.sp")
+    lines = output.splitlines()
+    runs = [index for index, line in enumerate(lines) if line.startswith("Initial Transient Solution")]
+    times = [index for index, line in enumerate(lines) if bench_times.ANALYSIS_TIME.match(line)]
+    assert len(runs) == 2
+    assert len(times) == 2
+    assert runs[0] < times[0] < runs[1] < times[1]
+    seconds = [float(bench_times.ANALYSIS_TIME.match(lines[index]).group(1)) for index in times]
+    assert bench_times.run_seconds(output) == pytest.approx(sum(seconds))

@@ -16,6 +16,9 @@ let en_vccd_ua = -i_vccd * 1e6
 set en_vdd_value = "$&en_vdd_ua"
 set en_vccd_value = "$&en_vccd_ua"
 
+* The next reset clears the analysis time, so the first run prints its own here.
+rusage time
+
 * ASLEEP BY RESET
 alterparam sleep_case=1
 reset
