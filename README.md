@@ -56,7 +56,7 @@ Every block but the core is simulated from its schematic, with estimated wire lo
 
 `signoff/ditan_crossings.toml` holds the crossings where a case once failed: NF at ff, 105 C, 1.62 V, low resistors (4.68 dB); power at tt with low resistors (21.90 mW); headroom at ss, 1.62 V, low resistors, cold and hot (50.8 and 82.8 mV); and the whole circuit with vdd and vccd apart when cold (gain 16.12 dB, output levels at ready 5.0 and 1.1 mV). All three configurations end in SIGNOFF PASS, and the four planted faults (core circuit, buffer circuit that moves a model figure, core layout, sequencer logic) are caught. The crossing table, the 200-sample mismatch record, the noise breakdowns and the device-voltage record are in `doc/design_notes.md`.
 
-`signoff/pending` holds one open item, the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages`), and `make check` prints that list after the sign-off runs.
+`signoff/pending` holds two open items, the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages`) and the shared plan's stale sequencer figures (counts 2, 12 and 18 and ready at 800 to 840 ns, against 11, 19 and 20 cycles and about 921 ns in the design). `make check` prints that list after the sign-off runs.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # DITAN datasheet
 
-DITAN is a hard macro for a cable and terrestrial TV tuner on SKY130. It takes a single-ended 50 ohm input from 50 to 860 MHz and gives a differential output of 16.5 to 17.3 dB of voltage gain, with a noise figure of 3.2 to 3.7 dB at the typical corner (extracted core, from the sign-off run named under Electrical characteristics). It needs no inductor. The input is matched by a complementary common-gate stack (an nMOS common-gate device over a pMOS one, sharing one current), and a complementary common-source pair senses the same node with the opposite sign, so the common-gate noise cancels at the differential output while the two sides form the balun. A constant-gm bias with its own start-up sets every current, source followers drive the mixer, and a small synthesised sequencer on its own supply wakes the macro in about 800 ns.
+DITAN is a hard macro for a cable and terrestrial TV tuner on SKY130. It takes a single-ended 50 ohm input from 50 to 860 MHz and gives a differential output of 16.5 to 17.3 dB of voltage gain, with a noise figure of 3.2 to 3.7 dB at the typical corner (extracted core, from the sign-off run named under Electrical characteristics). It needs no inductor. The input is matched by a complementary common-gate stack (an nMOS common-gate device over a pMOS one, sharing one current), and a complementary common-source pair senses the same node with the opposite sign, so the common-gate noise cancels at the differential output while the two sides form the balun. A constant-gm bias with its own start-up sets every current, source followers drive the mixer, and a small synthesised sequencer on its own supply wakes the macro in about 921 ns.
 
 ```
             1 nF (off-chip)
@@ -203,4 +203,4 @@ The figures are from the sign-off run of commit b5ead4b (.ci/run on a clean clon
 
 ## Open items
 
-Every row of the specification is met at every locked corner and at the crossings that are rows. One review item stays open in `signoff/pending`. At the enable edges, bias lines kicked through the wake MIMs and the fast-charge switches see up to 2.37 V across two terminals for a few nanoseconds at ff_hot (92 devices over 1.98 V in `make device-voltages`), against the 1.98 V that the 1.8 V devices take. The design notes record the repairs so far.
+Every row of the specification is met at every locked corner and at the crossings that are rows. Two items stay open in `signoff/pending`. At the enable edges, bias lines kicked through the wake MIMs and the fast-charge switches see up to 2.37 V across two terminals for a few nanoseconds at ff_hot (92 devices over 1.98 V in `make device-voltages`), against the 1.98 V that the 1.8 V devices take. The design notes record the repairs so far. The shared plan still gives the sequencer counts 2, 12 and 18 and a ready at 800 to 840 ns, where the design uses 11, 19 and 20 cycles and ready comes at about 921 ns.
