@@ -62,12 +62,14 @@ cw_cgtop_gate cgtop_gate vss 5f $ wire estimate
 xmn_cgsink cgp_raw sink_gate vss vss sky130_fd_pr__nfet_01v8 w=352 l=1 nf=64 ad=102.08 as=102.08 pd=389.12 ps=389.12 $ 86 uA at tt, sets the CG stack current with xmp_cgtop
 
 * CS NMOS REPLICA
+* Both CS replicas use the core's finger width, because the narrow-width effect moves the copy
+* ratio. A single 5.4 um finger against the core's 2.5 um fingers set the CS pMOS current 13% high.
 * A resistive divider from drain to gate holds the replica drain near the CS drain at every
 * corner. A fixed shift current let the replica Vds drift 0.2 V from the core, and DIBL then
 * moved the CS current by 13%. The boost follower charges the CS coupling MIM at wake, since
 * the divider alone gives about 10 uA.
 xmp_csnsrc csn_drain top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=324 l=1 nf=36 ad=93.96 as=93.96 pd=344.88 ps=344.88 $ 73 uA at tt, ratio set at tt for the CS to CG ratio
-xmn_csnrep csn_drain csn_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ CS nMOS / 50
+xmn_csnrep csn_drain csn_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ CS nMOS / 50, in the core's 2 um fingers
 xr_csnshift csn_drain csn_raw vss sky130_fd_pr__res_high_po w=0.35 l=42 $ with xr_csnbottom, holds the replica drain near the CS drain; low enough that vb_csn settles by ready
 xr_csnbottom csn_raw vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 14 uA divider current
 xmn_csn_boost vdd_sw csn_drain csn_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ off once the shift is under Vt
@@ -75,10 +77,10 @@ cw_csn_drain csn_drain vss 5f $ wire estimate
 cw_csn_raw csn_raw vss 5f $ wire estimate
 
 * CS PMOS REPLICA
-xmn_cspsink csp_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=208 l=1 nf=36 ad=60.32 as=60.32 pd=228.88 ps=228.88 $ 52 uA at tt, ratio set at tt for the CS to CG ratio
-xmp_csprep csp_drain csp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.25 nf=1 ad=1.566 as=1.566 pd=5.98 ps=5.98 $ CS pMOS / 50
+xmn_cspsink csp_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=192.6 l=1 nf=36 ad=55.854 as=55.854 pd=213.48 ps=213.48 $ 48 uA at tt, scaled by 50/54 with the replica, so the CS pMOS keeps the current set for the CS to CG ratio
+xmp_csprep csp_drain csp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=2 ad=1.45 as=1.45 pd=6.16 ps=6.16 $ CS pMOS / 54, in the core's 2.5 um fingers
 xr_cspshift csp_raw csp_drain vss sky130_fd_pr__res_high_po w=0.35 l=17 $ lifts the replica drain to the CS pMOS drain level; 17 kohm so that vb_csp settles by ready
-xmp_cspsrc csp_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=8 ad=14.5 as=14.5 pd=54.64 ps=54.64 $ 13 uA shift current
+xmp_cspsrc csp_raw top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=46.3 l=1 nf=8 ad=13.427 as=13.427 pd=50.94 ps=50.94 $ 13 uA shift current, scaled by 50/54 with the sink
 xmp_csp_boost vss csp_drain csp_raw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ off once the shift is under Vt
 cw_csp_drain csp_drain vss 5f $ wire estimate
 xmp_cspdrain_off csp_drain bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ holds the floating replica drain at vdd asleep, or the sink kick lifts it 0.5 V above vdd at wake
