@@ -43,8 +43,8 @@ xc_cgp_kick cgp_raw bias_en_b sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, t
 * A tenth of the CG stack between a top source and a bottom sink, with its mid-node held
 * near vdd/2 by a divider, so X lands where both CG devices have equal headroom. The divider
 * takes up any difference between the top and bottom currents.
-xmn_cgrep cgn_raw cgn_raw x_rep x_rep sky130_fd_pr__nfet_01v8_lvt w=20 l=0.18 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ CG nMOS / 10, body to source as in the core
-xmp_cgrep cgp_raw cgp_raw x_rep x_rep sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74 $ CG pMOS / 10
+xmn_cgrep cgn_raw cgn_raw x_rep x_rep sky130_fd_pr__nfet_01v8_lvt w=20 l=0.18 nf=8 ad=5.8 as=5.8 pd=24.64 ps=24.64 $ CG nMOS / 10 in the core's 2.5 um fingers, body to source as in the core
+xmp_cgrep cgp_raw cgp_raw x_rep x_rep sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=12 ad=8.7 as=8.7 pd=36.96 ps=36.96 $ CG pMOS / 10 in the core's 2.5 um fingers
 xr_xtop vdd_sw x_rep vss sky130_fd_pr__res_high_po w=0.35 l=14.2 $ about 8 kohm Thevenin with xr_xbot, 57 uA at tt
 xr_xbot x_rep x_bottom vss sky130_fd_pr__res_high_po w=0.35 l=17.4 $ sets the mid-node near vdd / 2, where the CG margins match
 xmn_xsw x_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ opens the divider asleep, small against its 7 kohm
@@ -68,7 +68,7 @@ xmn_cgsink cgp_raw sink_gate vss vss sky130_fd_pr__nfet_01v8 w=352 l=1 nf=64 ad=
 * corner. A fixed shift current let the replica Vds drift 0.2 V from the core, and DIBL then
 * moved the CS current by 13%. The boost follower charges the CS coupling MIM at wake, since
 * the divider alone gives about 10 uA.
-xmp_csnsrc csn_drain top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=324 l=1 nf=36 ad=93.96 as=93.96 pd=344.88 ps=344.88 $ 73 uA at tt, ratio set at tt for the CS to CG ratio
+xmp_csnsrc csn_drain top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=355 l=1 nf=36 ad=102.95 as=102.95 pd=375.88 ps=375.88 $ about 80 uA at tt; with the replica at the core's finger width it needs 10% more for the same CS nMOS current
 xmn_csnrep csn_drain csn_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ CS nMOS / 50, in the core's 2 um fingers
 xr_csnshift csn_drain csn_raw vss sky130_fd_pr__res_high_po w=0.35 l=42 $ with xr_csnbottom, holds the replica drain near the CS drain; low enough that vb_csn settles by ready
 xr_csnbottom csn_raw vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 14 uA divider current
