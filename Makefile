@@ -129,3 +129,14 @@ noise-breakdown:
 	$(PYTHON) scripts/noise_breakdown.py config $(BREAKDOWN_CORNERS) $(BREAKDOWN)/noise_breakdown.toml
 	signoff sim $(BREAKDOWN)/noise_breakdown.toml noise_breakdown --corner $(CORNER) --schematic --out $(BREAKDOWN)/runs
 	@cat $(BREAKDOWN)/runs/spec/noise_breakdown/$(CORNER)/noise_breakdown.md
+
+# GATE RESISTANCE AND CURRENT DENSITY
+# Each at its own corner, on the GDS and the records that make layout leaves in build/layout.
+.PHONY: gate-noise em
+gate-noise: sequencer
+	signoff sim signoff/ditan.toml gate_noise --corner ss_hot --out build/gate_noise
+	@cat build/gate_noise/spec/gate_noise/ss_hot/gate_noise.md
+
+em: sequencer
+	signoff sim signoff/ditan.toml em --corner ff_hot --out build/em
+	@cat build/em/spec/em/ff_hot/em_table.md
