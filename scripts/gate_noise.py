@@ -37,14 +37,14 @@ class Gate:
         label = f"{where}: {self.device}"
         self.nf = whole(fields[4], f"{label} nf")
         self.finger_w = number(fields[5], f"{label} finger_w_um")
-        self.l = number(fields[6], f"{label} l_um")
+        self.length = number(fields[6], f"{label} l_um")
         self.ends = whole(fields[7], f"{label} ends")
         self.cuts = whole(fields[8], f"{label} cuts_per_end")
         self.neck = number(fields[9], f"{label} neck_squares")
         self.wiring = number(fields[10], f"{label} wiring_ohm")
         if self.nf < 1 or self.cuts < 1:
             raise BenchError(f"{label}: nf and cuts_per_end must be 1 or more")
-        if self.finger_w <= 0 or self.l <= 0:
+        if self.finger_w <= 0 or self.length <= 0:
             raise BenchError(f"{label}: finger width and length must be positive")
         if self.ends not in (1, 2):
             raise BenchError(f"{label}: ends is {self.ends}, a finger is contacted at 1 or 2 ends")
@@ -107,8 +107,8 @@ def finger_ohms(gate, sheet, contact):
     """Distributed poly plus the contact and neck, one contacted end or two in parallel."""
     end = contact / gate.cuts + gate.neck * sheet
     if gate.ends == 1:
-        return sheet * gate.finger_w / (3.0 * gate.l) + end
-    return sheet * gate.finger_w / (12.0 * gate.l) + end / 2.0
+        return sheet * gate.finger_w / (3.0 * gate.length) + end
+    return sheet * gate.finger_w / (12.0 * gate.length) + end / 2.0
 
 
 def device_ohms(gate, sheet, contact):
@@ -141,7 +141,7 @@ def insert_resistors(text, cell, gates, kind, sheet, contact):
             count = planned_fingers(device, fingers, gate)
             value = finger_ohms(gate, sheet, contact) / gate.nf
         for _, instance in fingers:
-            check_size(device, instance, "l", gate.l)
+            check_size(device, instance, "l", gate.length)
         if count != gate.nf:
             raise BenchError(f"{device}: {count} fingers found in {cell}, the record gives nf {gate.nf}")
         pad = f"{PREFIX_NODE}{device}_pad"

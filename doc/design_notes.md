@@ -232,3 +232,16 @@ The first table is tt, the second ss_hot. The CS nMOS is the largest term at eve
 - The start-up's start_top node, at about 1 fF, swung to -1.1 V at each wake and put 3.1 V across the start switch. A 35 fF MIM now holds it.
 
 With these the largest MOS voltage is 2.37 V (xmn_cgsink drain-source, as the sink line is kicked at wake), and 83 MOS devices still exceed 1.98 V briefly at the enable edges, mostly bias mirrors, the fast-charge switches and the control inverters. After the X pull-down and the start-pulse holds of the output-level repair, the same target reads 2.367 V with 92 devices over 1.98 V (`make device-voltages`, ff_hot). The four repairs above are the recorded attempts. The next candidate, not yet simulated, is a pMOS from the CG sink line's raw node to vdd, on asleep, so that the 2 pF kick MIM cannot lift the xmn_cgsink drain above vdd at the sleep edge. This stays open in `signoff/pending`.
+
+## Gate-noise bench
+
+The bench puts each drawn finger's gate resistance, and the device's gate wiring, in series with every signal-path finger of the extracted core, and the planned fingers' resistance on each follower. With every gate resistance near zero (0.06 ohm left on each follower) it reads 4.794 dB and 15.670 dB at ss_hot, against 4.793 dB and 15.671 dB from the noise and gain benches, so the decks match. On the core as drawn before the finger redraw, with the hand-written record in `tests/cases/ditan_core_current.gates`, it reads 5.79 dB of NF and 15.41 dB of gain at ss_hot (`signoff sim signoff/ditan.toml gate_noise --corner ss_hot`).
+
+- **NF 5.79 dB at ss_hot against the 5 dB limit.** The 10 um fingers contacted at one end give 53.7 ohm on the CS nMOS, 30.5 ohm on the CS pMOS and 53.7 ohm on the CG nMOS from the fingers alone, 5.61 dB with the wiring taken as 1 milliohm. The gate wiring adds 11.5 to 17.3 ohm a device. The largest part is the single via1 cut at each gate joiner (4.5 ohm), followed by one or two via2 cuts onto the gate track and about 10 um of 0.6 um metal2. The fix needs fingers of 2 to 2.5 um contacted at both ends, and gate wiring with several cuts at every via level, because the joiner's one via1 cut alone is over twice the 2 ohm budget of a CS device.
+
+## EM bench
+
+The bench sums the drain currents of the extracted core's fingers at ff_hot (CG stack 1.39 mA, CS nMOS 5.21 mA, CS pMOS 3.05 mA) and holds each drawn path to the tech LEF's 90 C rating times 0.55. On the core as drawn before the redraw, with the hand-written record in `tests/cases/ditan_core_current.em` (19 paths), the worst path carries 6.6 times its rating (`signoff sim signoff/ditan.toml em --corner ff_hot`).
+
+- **Drain landings at 0.15 of their rating.** Each drain reaches its track through one row of three via2 and three via3 cuts, so the CS nMOS puts 1.74 mA through a cut rated 0.264 mA at 105 C. The fix needs at least 20 cuts at each level on the CS nMOS landing and its track vias, 12 on the CS pMOS and 6 on each CG device.
+- **Spines, rails and source vias over their ratings.** The 1.5 um metal2 drain spines read 0.44 (CS nMOS) and 0.76 (CS pMOS), the 2.5 um metal1 rails, fed from their left end with 9.64 mA, 0.40, and the 24 via1 cuts from the CS nMOS source to vss 0.74. The fix needs spines of 3.4 um (CS nMOS) and 2.0 um (CS pMOS), 33 via1 cuts on the CS nMOS source, and rails of 6.3 um or pins along them.
