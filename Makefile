@@ -60,10 +60,14 @@ model: sequencer
 	@cat build/model/spec/model/tt/model.log
 
 # MISMATCH
-# 200 fixed-seed samples of the balance bench at tt and ss_cold, outside CI.
-mismatch: sequencer
-	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples 200 -j 2 --out build/mismatch
+# Fixed-seed samples of the balance bench at tt, ss_cold and fs, 1.62 V, 105 C, low resistors, outside CI.
+MISMATCH_SAMPLES ?= 200
+
+mismatch: sequencer layout
+	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch
+	signoff sim benches/corners/crossings.toml balance --corner fs_hot_1v62_low --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch_skewed
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch/spec/balance
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch_skewed/spec/balance
 
 # CROSSINGS
 # Every bench once at every crossing of the ranges, outside CI; the figures go into the design notes.
