@@ -2,8 +2,8 @@
 
 * CG STACK
 * Both bodies are tied to rf_in (isolated p-well for the nMOS), because Vgs_n + Vsg_p must fit under 1.62 V at ss_cold.
-xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ L 0.18 for less gate area on X, about 4.5 uA/um at tt, carries two thirds of the CG gm
-xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ about 3 uA/um at tt; wider bought little Vdsat at L 0.35 for its gate area on X
+xcgn d_cgn vb_cgn rf_in rf_in sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=80 ad=58 as=58 pd=246.4 ps=246.4 $ L 0.18 for less gate area on X, about 4.5 uA/um at tt, carries two thirds of the CG gm; 2.5 um fingers contacted at both ends
+xcgp d_cgp vb_cgp rf_in rf_in sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=120 ad=87 as=87 pd=369.6 ps=369.6 $ about 3 uA/um at tt; wider bought little Vdsat at L 0.35 for its gate area on X; 2.5 um fingers, contacted at both ends by the generator
 
 * CG LOADS
 * One res_high_po unit of about 2.23 kohm throughout, so the CG and CS loads interleave in one array.
@@ -28,8 +28,13 @@ xcdcgn vb_cgn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, holds the gate ag
 xcdcgp vb_cgp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50 $ 4 pF, as on vb_cgn
 
 * CS PAIR
-xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6 $ LVT at L 0.18 for gm at little gate area; nfet_01v8 flicker noise doubles F - 1 at 100 MHz
-xcsp d_csp gate_csp vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=27 ad=78.3 as=78.3 pd=285.7 ps=285.7 $ L 0.25 for ro, at L 0.15 gds was a third of the load
+xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=100 ad=58 as=58 pd=258 ps=258 $ LVT at L 0.18 for gm at little gate area; nfet_01v8 flicker noise doubles F - 1 at 100 MHz; 2 um fingers contacted at both ends keep the gate near 2 ohm
+xcsp d_csp gate_csp vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=108 ad=78.3 as=78.3 pd=332.64 ps=332.64 $ L 0.25 for ro, at L 0.15 gds was a third of the load; 2.5 um fingers contacted at both ends
+
+* CS DRAIN PHASE TRIM
+* MOS capacitors on the CS drains, which lead the CG drains; sized from the extracted phase study.
+xcphn vss d_csn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=14.32 ps=14.32 $ about 0.1 pF of gate to vss, within a few percent over the corners in inversion
+xcphp vdd d_csp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=14.32 ps=14.32 $ about 0.1 pF of gate to vdd
 
 * CS LOADS
 * R_CS is thirteen units in parallel on each side, about 170 ohm, set with the CS currents for balance.
@@ -65,8 +70,12 @@ xsleepn rail_csn bias_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=26 ad
 xsleepp rail_csp bias_en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48 $ about 13 ohm on at tt
 
 * CS GATE COUPLING
-xccsn rf_in gate_csn sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about nine times the gate load with Miller; more kicks the gate further at wake
-xccsp rf_in gate_csp sky130_fd_pr__cap_mim_m3_1 w=60 l=80 $ 9.6 pF against 0.57 pF of gate
+* Each coupling capacitor is an m3 MIM under an m4 MIM that share the metal4 plate on the CS gate,
+* so the gate sees almost no plate-to-substrate capacitance. Each half is half the value.
+xccsn1 gate_csn rf_in sky130_fd_pr__cap_mim_m3_1 w=31.8 l=31.8 $ 4 pF in all, about nine times the gate load with Miller; more kicks the gate further at wake
+xccsn2 rf_in gate_csn sky130_fd_pr__cap_mim_m3_2 w=31.8 l=31.8 $ second half of xccsn
+xccsp1 gate_csp rf_in sky130_fd_pr__cap_mim_m3_1 w=35 l=68.4 $ 9.6 pF in all against 0.57 pF of gate
+xccsp2 rf_in gate_csp sky130_fd_pr__cap_mim_m3_2 w=35 l=68.4 $ second half of xccsp
 xrgcsn vb_csn gate_csn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kohm, tau near 120 ns, so the X step at wake cannot pull the gate below vss
 xrgcsp vb_csp gate_csp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 15 kohm, tau near 140 ns with the 9.6 pF MIM, so the gate settles by ready
 
