@@ -1183,7 +1183,7 @@ proc rail_pins {net rail names} {
 # From the MIM plate edge: the metal4 feeds in parallel, the comb stacks, the
 # straps (fed from both ends where a comb sits at each), and the pads' mcons.
 proc gate_wiring {name} {
-    global dev feeds sheet_ohm cut_ohm size
+    global dev feeds sheet_ohm cut_ohm size plan
     set d $dev($name)
     lassign $size($name) w l nf
     set conductance 0.0
@@ -1195,10 +1195,11 @@ proc gate_wiring {name} {
     }
     set straps [dict get $d straps]
     lassign [lindex $straps 0] s1 s2 length
-    set ends [llength [dict get $d combs]]
-    set pads [expr {$cut_ohm(mcon) / ($nf * 2.0)}]
-    puts [format "gate wiring %s: feeds %.3f straps %.3f pads %.3f ohm" $name [expr {1.0 / $conductance}] [strap_ohm $straps $length $ends] $pads]
-    return [expr {1.0 / $conductance + [strap_ohm $straps $length $ends] + $pads}]
+    set fed [llength [dict get $d combs]]
+    set pads [expr {$cut_ohm(mcon) / ($nf * [dict get $plan($name) ends])}]
+    set strap [strap_ohm $straps $length $fed]
+    puts [format "gate wiring %s: feeds %.3f straps %.3f pads %.3f ohm" $name [expr {1.0 / $conductance}] $strap $pads]
+    return [expr {1.0 / $conductance + $strap + $pads}]
 }
 
 # TRACKS AND PORTS
