@@ -59,17 +59,21 @@ array set model {
 # (s or d) and width; source: rail, or side for bars that leave at the left;
 # drain: up to the row channel, or rail; gate: mim (fed from a MIM plate),
 # down (to the gate channel) or up (to the row channel).
-# The CG devices keep their source and drain metal1 to their own bars' halves
-# of the strips, and every signal-path device keeps its bars back from the gate
-# straps: that took the CG drain wiring from 60 to 34 fF, half of it to rf_in.
+# Coupling from the drains is kept low, because the CG drains set the phase
+# and the CS gate-to-drain wiring is multiplied by the CS gain onto rf_in. The
+# CG devices keep source and drain metal1 to their own bars' halves of the
+# strips, with their bars back from the gate straps, which took their drain
+# wiring from 60 to 34 fF. The CS drains lie in a middle bar between two
+# source bars, with metal1 on the middle 30% of their strips, and every gate
+# strap is metal1 alone: the CS nMOS gate-to-drain wiring went from 15.5 to 7.5 fF.
 # The CS sources keep whole strips, because local interconnect alone along half
 # a strip would degenerate the CS gm by a few percent.
 array set plan {
     xcsn {ends 2 rows 2 ring rail combs {left right} source rail drain up gate mim
           verticals {s 1.4 d 1.4 s 1.0 d 1.4 s 1.0 d 1.4 s 1.0 d 1.4 s 1.0 d 1.4 s 1.0}
-          cover {100 45} bar_inset 0.2}
+          bars sds cover {100 30} bar_gap 0.25 bar_inset 0.09 strap_metal m1}
     xcgn {ends 2 rows 2 ring left combs right source side drain up gate mim
-          verticals {d 1.4 d 1.4} cover {45 45} bar_gap 0.6 bar_inset 0.2}
+          verticals {d 1.4 d 1.4} cover {45 45} bar_gap 0.6 bar_inset 0.2 strap_metal m1}
     xcphn {ends 2 rows 1 ring rail combs right source rail drain rail gate up
           verticals {s 0.8 d 0.8 s 0.8}}
     xsleepcg {ends 2 rows 1 ring rail combs right source rail drain up gate down
@@ -77,10 +81,10 @@ array set plan {
     xsleepp {ends 2 rows 1 ring rail combs right source rail drain up gate down
           verticals {s 0.55 d 1.3 s 0.55}}
     xcsp {ends 2 rows 2 ring rail combs {left right} source rail drain up gate mim
-          verticals {s 1.4 d 1.0 s 1.0 d 1.0 s 1.0 d 1.0 s 1.0}
-          cover {100 45} bar_inset 0.2}
+          verticals {s 1.4 d 1.4 s 1.0 d 1.4 s 1.0 d 1.4 s 1.0}
+          bars sds cover {100 30} bar_inset 0.2 strap_metal m1}
     xcgp {ends 2 rows 2 ring left combs right source side drain up gate mim
-          verticals {d 1.4 d 1.4} cover {45 45} bar_gap 0.6 bar_inset 0.2}
+          verticals {d 1.4 d 1.4} cover {45 45} bar_gap 0.6 bar_inset 0.2 strap_metal m1}
     xcphp {ends 2 rows 1 ring rail combs right source rail drain rail gate up
           verticals {s 0.8 d 0.8 s 0.8}}
     xsleepn {ends 2 rows 1 ring rail combs right source rail drain up gate down
@@ -420,7 +424,7 @@ proc plan_options {name} {
     set options [dict create name $name ends [dict get $p ends] rows [dict get $p rows] \
         ring [dict get $p ring] combs [dict get $p combs] comb_width $comb_width \
         strap 0.1 bar_gap 0.3]
-    foreach key {cover bar_gap bar_inset} {
+    foreach key {cover bar_gap bar_inset bars strap_metal} {
         if {[dict exists $p $key]} { dict set options $key [dict get $p $key] }
     }
     return $options
@@ -1020,9 +1024,11 @@ foreach net {gate_csn gate_csp copy_csn copy_csp vdd} {
 
 # RF_IN
 # One m4 spine between the CS and CG columns joins both CG sources, their wells
-# and the outer plates of both coupling MIMs.
-set spine_y1 [lindex [dict get $ccsn bounds] 1]
-set spine_y2 [lindex [dict get $ccsp bounds] 3]
+# and the outer plates of both coupling MIMs. It reaches 12 um into each MIM
+# row, where the plates join it, and no farther.
+set rf_reach 12.0
+set spine_y1 [expr {[lindex [dict get $ccsn bounds] 3] - $rf_reach}]
+set spine_y2 [expr {[lindex [dict get $ccsp bounds] 1] + $rf_reach}]
 paint_box m4 $spine_x1 $spine_y1 $spine_x2 $spine_y2
 foreach name {xcgn xcgp} {
     set d $dev($name)
@@ -1040,8 +1046,6 @@ foreach name {xcgn xcgp} {
         stack 2 4 {*}$box
         em ${name}_source_via2_$k [list cgn [expr {1.0 / [dict get $d rows]}]] m3c cuts {*}$box
         em ${name}_source_via3_$k [list cgn [expr {1.0 / [dict get $d rows]}]] via3 cuts {*}$box
-        em ${name}_source_via1_$k [list cgn [expr {1.0 / [dict get $d rows]}]] m2c cuts \
-            [expr {[lindex $xs 0] - 0.2}] $y1 [expr {[lindex $xs end] + 0.2}] $y2
         probe_across_horizontal ${name}_source_bar_$k [list cgn [expr {1.0 / [dict get $d rows]}]] m2 \
             [expr {[lindex $xs 0] - 0.3}] $y1 $y2
         incr k
@@ -1052,9 +1056,11 @@ probe_across_vertical rf_in_spine {cgn 1.0} m4 $spine_x1 $spine_x2 [expr {([lind
 # Coupling MIM outer plates: the m3 plate's strip and the metal5 plate join the spine.
 foreach pair [list $ccsn $ccsp] {
     lassign [dict get $pair strip] s1 s2 s3 s4
-    paint_box m4 $s1 $s2 $spine_x2 $s4
+    set y1 [expr {max($s2, $spine_y1)}]
+    set y2 [expr {min($s4, $spine_y2)}]
+    paint_box m4 $s1 $y1 $spine_x2 $y2
+    set cy [expr {($y1 + $y2) / 2.0}]
     lassign [dict get $pair top] t1 t2 t3 t4
-    set cy [expr {($t2 + $t4) / 2.0}]
     paint_box m5 $t3 [expr {$cy - 3.0}] $spine_x2 [expr {$cy + 3.0}]
     via via4 [expr {$spine_x1 + 0.3}] [expr {$cy - 2.8}] [expr {$spine_x2 - 0.3}] [expr {$cy + 2.8}]
 }
@@ -1165,15 +1171,17 @@ foreach {chan key path_branch} {chan_n d_csn csn chan_n rail_csp csp chan_n d_cg
 # takes branch current, so each device's current leaves through the nearest
 # pins and half of it at most flows along the strap on either side.
 proc rail_pins {net rail names} {
-    global dev left_edge right_edge branch
+    global dev left_edge right_edge branch tie_branch
     lassign $rail r1 r2
     set xs [list [expr {$left_edge + 0.5}] [expr {$right_edge - 1.5}]]
     foreach name $names {
         lassign [dict get $dev($name) ring] x1 x2
         set mid [expr {($x1 + $x2) / 2.0 - 0.5}]
         lappend xs $mid
+        set fractions [list $branch($name) 0.5]
+        if {[info exists tie_branch($name)]} { lappend fractions $tie_branch($name) 0.5 }
         foreach x [list [expr {$mid - 2.0}] [expr {$mid + 3.0}]] end {left right} {
-            probe_across_horizontal ${net}_rail_${name}_$end [list $branch($name) 0.5] m3 $x $r1 $r2
+            probe_across_horizontal ${net}_rail_${name}_$end $fractions m3 $x $r1 $r2
         }
     }
     foreach x [lsort -real $xs] { label_port $net m3 $x $r1 [expr {$x + 1.0}] $r2 }
@@ -1226,7 +1234,7 @@ foreach name {xcgn xcgp xcsn xcsp} {
     lassign $wiring_big($name) drain gate
     set ends [dict get $plan($name) ends]
     record gates [format "%s %s %s %s %d %.3f %.2f %d %d %.3f %.3f" $name $model($name) $gate $drain $nf \
-        [expr {double($w) / $nf}] $l $ends 1 [dict get $dev($name) neck] [gate_wiring $name]]
+        [expr {double($w) / $nf}] $l $ends [dict get $dev($name) cuts] [dict get $dev($name) neck] [gate_wiring $name]]
 }
 write_records gates ditan_core.gates "written by layout/ditan_core.tcl: device model gate_net drain_net nf finger_w_um l_um ends cuts_per_end neck_squares wiring_ohm"
 write_records em ditan_core.em "written by layout/ditan_core.tcl: path branches share layer kind x1 y1 x2 y2"

@@ -159,7 +159,8 @@ proc label_port {name layer x1 y1 x2 y2} {
 # options: ends, rows, ring (rail or left: the side whose ring carries
 # metal1), combs (left, right), comb_width, strap (width of the rail-side strap
 # beyond its pad row), bar_gap, and optionally bar_inset (bars kept back from
-# the straps) and cover.
+# the straps), cover, strap_metal (m1, or m1 m2 by default) and bars (sd,
+# or sds for a drain bar between two source bars).
 
 # Contact centre beyond the finger end: the generators' gate_to_polycont, which
 # the pMOS drawers raise to 0.32 um.
@@ -171,7 +172,9 @@ proc strap_geometry {model l} {
     set pad_start [expr {$l >= 0.33 ? 0.0 : ($pmos ? 0.155 : 0.11)}]
     set cut_start [expr {$contact - 0.085}]
     set neck [expr {$pad_start / $l + ($cut_start - $pad_start) / $pad}]
-    return [dict create contact $contact pad $pad neck $neck ring [expr {$contact + 0.51}]]
+    # licon cuts across a pad: 0.17 um squares 0.17 um apart, 0.08 um inside the poly
+    set cuts [expr {int(floor((max(0.17, $l - 0.16) + 0.17) / 0.34 + 1e-6))}]
+    return [dict create contact $contact pad $pad neck $neck cuts $cuts ring [expr {$contact + 0.51}]]
 }
 
 proc strapped_cell {model w l nf ring_sides ends {cover {}}} {
@@ -208,6 +211,8 @@ proc strapped_mos {model w l nf x ring_y side options} {
     set ring_side [dict get $options ring]
     set combs [dict get $options combs]
     set comb_width [dict get $options comb_width]
+    set strap_metal [expr {[dict exists $options strap_metal] ? [dict get $options strap_metal] : "m1 m2"}]
+    set pattern [expr {[dict exists $options bars] ? [dict get $options bars] : "sd"}]
     set nf_row [expr {$nf / $rows}]
     set finger [expr {double($w) / $nf}]
     set half [expr {$finger / 2.0}]
@@ -220,7 +225,7 @@ proc strapped_mos {model w l nf x ring_y side options} {
         lassign [dict get $options cover] source drain
         # an anchored whole strip would overhang its end
         set low [expr {$source == 100 ? "" : ($side > 0 ? "+" : "-")}]
-        set high [expr {$drain == 100 ? "" : ($side > 0 ? "-" : "+")}]
+        set high [expr {$drain == 100 || $pattern eq "sds" ? "" : ($side > 0 ? "-" : "+")}]
         set cover [list viadrn $low$source viasrc $high$drain]
     }
     set contact [dict get $geometry contact]
@@ -282,8 +287,9 @@ proc strapped_mos {model w l nf x ring_y side options} {
         if {$r > 0} { lappend pad_rows [expr {[lindex $centres [expr {$r - 1}]] + $side * ($half + $contact)}] }
         if {$r < $rows} { lappend pad_rows [expr {[lindex $centres $r] - $side * ($half + $contact)}] }
         # Alternating pads (one end a finger) are far enough apart, and a poly
-        # row over them would join the other fingers' ends as well.
-        if {[dict get $options ends] == 2} {
+        # row over them would join the other fingers' ends as well. From L 0.33
+        # the pads are the fingers' own width and keep their spacing.
+        if {[dict get $options ends] == 2 && $l < 0.33} {
             foreach y $pad_rows {
                 paint_box poly $pad_x1 [expr {$y - 0.165}] $pad_x2 [expr {$y + 0.165}]
                 paint_box li $pad_x1 [expr {$y - 0.085}] $pad_x2 [expr {$y + 0.085}]
@@ -300,13 +306,15 @@ proc strapped_mos {model w l nf x ring_y side options} {
         }
         set s1 [expr {min($y1, $y2)}]
         set s2 [expr {max($y1, $y2)}]
-        paint_box m1 $pad_x1 $s1 $pad_x2 $s2
-        paint_box m2 $strap_x1 $s1 $strap_x2 $s2
-        set height [expr {$s2 - $s1}]
-        # the via area is the strap itself, which already holds the enclosure
-        paint_box m2c $pad_x1 $s1 $pad_x2 $s2
-        set via_cuts [cut_count m2c $pad_x1 $s1 $pad_x2 $s2]
-        lappend straps [list $s1 $s2 [expr {$pad_x2 - $pad_x1}] [expr {$strap_x2 - $strap_x1}] $via_cuts]
+        if {$strap_metal eq "m1"} {
+            paint_box m1 $strap_x1 $s1 $strap_x2 $s2
+        } else {
+            paint_box m1 $pad_x1 $s1 $pad_x2 $s2
+            paint_box m2 $strap_x1 $s1 $strap_x2 $s2
+            # the via area is the strap itself, which already holds the enclosure
+            paint_box m2c $pad_x1 $s1 $pad_x2 $s2
+        }
+        lappend straps [list $s1 $s2 [expr {$pad_x2 - $pad_x1}] $strap_metal]
     }
 
     # combs
@@ -318,6 +326,10 @@ proc strapped_mos {model w l nf x ring_y side options} {
         set c1 [expr {$end eq "left" ? $x : $ring_x2 - 0.2}]
         set c2 [expr {$c1 + $comb_width}]
         paint_box m2 $c1 $comb_y1 $c2 $comb_y2
+        if {$strap_metal eq "m1"} {
+            paint_box m1 $c1 $comb_y1 $c2 $comb_y2
+            paint_box m2c $c1 $comb_y1 $c2 $comb_y2
+        }
         lappend comb_boxes [list $c1 $comb_y1 $c2 $comb_y2]
     }
 
@@ -330,10 +342,15 @@ proc strapped_mos {model w l nf x ring_y side options} {
         if {$finger >= 6} {
             set count 4
             set bar [expr {min(2.0, ($finger - 0.3 - 3 * $gap) / 4.0)}]
+        } elseif {$pattern eq "sds"} {
+            set count 3
+            set bar [expr {($finger - 2 * $gap) / 3.0 - 2 * $inset_strap / 3.0}]
         } else {
             set count 2
             set bar [expr {($finger - $gap) / 2.0 - $inset_strap}]
         }
+        # a bar under 0.44 um leaves no via1 on its strips
+        if {$bar < 0.44} { error "[dict get $options name]: bars of $bar um are too narrow" }
         set inset [expr {($finger - $count * $bar - ($count - 1) * $gap) / 2.0}]
         for {set k 0} {$k < $count} {incr k} {
             set off [expr {-$half + $inset + $k * ($bar + $gap)}]
@@ -359,7 +376,7 @@ proc strapped_mos {model w l nf x ring_y side options} {
 
     return [dict create ring [list $ring_x1 $ring_x2] centres $centres half $half \
         combs $comb_boxes straps $straps bars $bars source $strips(source) drain $strips(drain) \
-        neck [dict get $geometry neck] rows $rows nf_row $nf_row pitch $pitch \
+        neck [dict get $geometry neck] cuts [dict get $geometry cuts] rows $rows nf_row $nf_row pitch $pitch \
         ring_far [expr {[lindex $centres end] + $side * ($half + $ring)}] \
         right [expr {"right" in $combs ? $ring_x2 - 0.2 + $comb_width : $ring_x2 + 0.3}]]
 }
@@ -374,9 +391,11 @@ proc strap_ohm {straps length ends} {
     global sheet_ohm
     set conductance 0.0
     foreach s $straps {
-        lassign $s y1 y2
+        lassign $s y1 y2 pads metals
         set width [expr {$y2 - $y1}]
-        set r [expr {$length / ($width / $sheet_ohm(m1) + $width / $sheet_ohm(m2))}]
+        set sheets 0.0
+        foreach metal $metals { set sheets [expr {$sheets + $width / $sheet_ohm($metal)}] }
+        set r [expr {$length / $sheets}]
         set conductance [expr {$conductance + 1.0 / ($r / ($ends == 2 ? 12.0 : 3.0))}]
     }
     return [expr {1.0 / $conductance}]
