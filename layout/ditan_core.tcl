@@ -1180,8 +1180,9 @@ proc rail_pins {net rail names} {
         lappend xs $mid
         set fractions [list $branch($name) 0.5]
         if {[info exists tie_branch($name)]} { lappend fractions $tie_branch($name) 0.5 }
+        # the probe spans the strap alone, clear of the straps that join it from the row
         foreach x [list [expr {$mid - 2.0}] [expr {$mid + 3.0}]] end {left right} {
-            probe_across_horizontal ${net}_rail_${name}_$end $fractions m3 $x $r1 $r2
+            em ${net}_rail_${name}_$end $fractions m3 width $x $r1 [expr {$x + 0.01}] $r2
         }
     }
     foreach x [lsort -real $xs] { label_port $net m3 $x $r1 [expr {$x + 1.0}] $r2 }
