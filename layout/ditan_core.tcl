@@ -501,9 +501,7 @@ proc draw_verticals {d which y_end} {
 # STACKED MIM
 # The m3 MIM's top plate (metal4) is the m4 MIM's bottom plate. The m4 cell is
 # mirrored and shifted 2.4 um, so its plate clears the m3 MIM's bottom-plate
-# strip, and the m3 MIM's contact covers 90% (cap2m.8, cap2m.11). Returns the
-# shared metal4 plate, the strip (the m3 plate's net on metal4) and the metal5
-# top plate.
+# strip, and the m3 MIM's contact covers 90% (cap2m.8, cap2m.11).
 proc stacked_cells {name} {
     global mim
     lassign $mim($name) w l
@@ -521,6 +519,9 @@ proc stacked_frame {name} {
     return [list $ox [expr {max($loy, $uoy)}] [expr {$ox + $lw - $lox}]]
 }
 
+# The pair with its lower left corner at x, y. Returns the shared metal4 plate,
+# the strip (the m3 plate's net on metal4) and the metal5 top plate, at the
+# generators' offsets from the cells' edges.
 proc stacked_mim {name x y} {
     global mim
     lassign $mim($name) w l
@@ -578,15 +579,12 @@ set cluster_n {xfastnn xcopynd xfastpn xcopypn xcopypsw xclampp}
 set big_p {xcphp xsleepn}
 set cluster_p {xfastnp xcopynp xcopynsw xfastpp xcopypd xclampn}
 set finger_p [finger_max [concat $big_p $cluster_p]]
-set dnw_margin 2.2
 
 # ARRAY ORDER
 # The CG units come first, beside the CG devices, so the CG drain tracks stay
 # short; the CS units follow in turn. Each group's units alternate with the
 # other group's, and a dummy closes each end.
-set groups {}
 foreach {prefix count top bottom length} $load_units {
-    lappend groups [list $top $bottom]
     for {set k 1} {$k <= $count} {incr k} {
         lappend group_units([list $top $bottom]) [list $prefix$k $length]
     }
@@ -621,7 +619,7 @@ set spine_x2 [expr {$spine_x1 + $rf_width}]
 # The CG nMOS deep n-well ring keeps 0.6 um from the spine, and the CG pMOS
 # well 1.3 um from the CS pMOS well across it. Each decoupling MIM's top plate
 # reaches past its CG device's gate comb.
-set x_cgn [expr {$spine_x2 + 0.6 + 0.4 + 1.43 + 0.265 - 0.3}]
+set x_cgn [expr {$spine_x2 + 0.6 + 0.4 + 1.43 + 0.265 - 0.3}]  ;# n-well ring, deep n-well margin, well, ring inset
 set x_cgp [expr {$spine_x2 + 0.9}]
 set cgn_end [expr {$x_cgn + [strapped_extent xcgn]}]
 set cgp_end [expr {$x_cgp + [strapped_extent xcgp]}]
@@ -720,7 +718,7 @@ set channel_p_edge [expr {$ring_y2 + 0.3 + $channel_p_depth}]
 channel chan_p $channel_p_edge -1 $landing $tracks_p
 
 # P ROW
-set row_p_height [expr {max($finger_p + 1.1, 2 * (2.5 + 1.66) + 0.3)}]
+set row_p_height [expr {$finger_p + 1.1}]
 set yrow_p [expr {$channel_p_edge + 0.9 + $row_p_height}]
 set dev(xcsp) [strapped xcsp $x_cs $yrow_p -1]
 set dev(xcgp) [strapped xcgp $x_cgp $yrow_p -1]

@@ -267,7 +267,6 @@ proc strapped_mos {model w l nf x ring_y side options} {
     # pad rows: poly, li, metal1 and metal2 straps
     set pad_x1 [expr {$x0 + 0.5 * $pitch - $pad / 2.0}]
     set pad_x2 [expr {$x0 + ($nf_row - 0.5) * $pitch + $pad / 2.0}]
-    set comb_x1 [expr {$left_comb ? $x : $ring_x2 - 0.2}]
     set strap_x1 [expr {$left_comb ? $x : $pad_x1}]
     set strap_x2 [expr {"right" in $combs ? $ring_x2 - 0.2 + $comb_width : $pad_x2}]
     set straps {}
