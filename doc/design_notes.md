@@ -58,7 +58,37 @@ The second core moves more of the CS gm into an L 0.18 LVT CS nMOS, shortens the
 
 ## Core layout
 
-The core is drawn by `layout/ditan_core.tcl` on the kit's generators (`make layout`). It measures 157.3 x 239.3 um (37,680 um2) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The extraction puts 782 fF on rf_in, of which 588 fF is the metal4 over metal3 inside the two coupling MIMs, in parallel with them. Asleep, the core alone loads X with 1.19 to 1.45 pF over the corners extracted, against 0.82 to 1.07 pF on the schematic without its wire and well estimates (`core_input` bench). The extra 0.34 pF is about twice the dropped estimates (169 fF). Most of the rest is the coupling MIMs' bottom plate to the substrate (about 165 fF on the CS gates, seen at X almost whole through the MIMs) and about 98 fF of CG drain-to-source metal. The drawn wells are smaller than estimated (isolated p-well 156 um2 against 243 um2, CG pMOS n-well 254 um2 against 412 um2).
+The core is drawn by `layout/ditan_core.tcl` on the kit's generators, with the painting, via and device procedures in `layout/paint.tcl` (`make layout`). It measures 181.8 x 230.9 um (41,979 um2) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The CS devices sit at the left over and under their coupling MIMs, the rf_in spine runs between them and the CG devices, and the CG units take the left end of the load array, beside the CG devices, so the CG drain tracks are 28 and 39 um long. A linear gradient along the array then shifts R_CG against R_CS by its slope over about 40 um.
+
+Each signal-path device has fingers of 2 or 2.5 um contacted at both ends, in two sub-rows on a shared guard ring. Poly, local interconnect and a metal1 strap run along every pad row, and a gate comb at one or both device ends takes a metal4 feed straight from the MIM plate below or above it. Metal3 straps over each device join its source and drain bars, the sources straight down into the rail's metal3 strap and the drains up to the row channel. `make layout` writes `build/layout/ditan_core.gates` (fingers, contacts and gate wiring) and `build/layout/ditan_core.em` (every landing, strap, track and rail probe on the three branch paths). The gate resistance from the records, with the fingers' share as R_sheet W / (12 L) plus half of one cut and its neck per finger:
+
+| device | fingers | fingers' share | wiring | total | budget |
+|---|---|---|---|---|---|
+| xcsn | 100 x 2.0 um, L 0.18 | 1.41 ohm | 0.35 ohm | 1.76 ohm | 2 ohm |
+| xcsp | 108 x 2.5 um, L 0.25 | 1.27 ohm | 0.34 ohm | 1.61 ohm | 2 ohm |
+| xcgn | 80 x 2.5 um, L 0.18 | 1.91 ohm | 0.77 ohm | 2.68 ohm | 5 ohm |
+| xcgp | 120 x 2.5 um, L 0.35 | 1.01 ohm | 1.06 ohm | 2.06 ohm | 5 ohm |
+
+Every element of `ditan_core.em` carries its ff_hot design current (6, 3.6 and 1.7 mA) within the kit's 90 C rating times 0.55. The closest are the CS pMOS sleep switch's drain landing and its via3 onto rail_csp (15 cuts at 3.6 mA, 0.91 of the rating) and its 0.55 um source straps (0.88). The rails are metal1 under a 2.5 um metal3 strap, with vdd and vss pins at both ends and at the middle of every strapped device that takes branch current.
+
+The CS coupling capacitors are each an m3 MIM under an m4 MIM sharing the metal4 plate on the CS gate, with the metal3 and metal5 plates on rf_in. Two MOS capacitors, 0.1 pF each at first, trim the CS drains (xcphn, xcphp, sized at the top of the script and in the schematic). The CG drain wiring, extracted (fF):
+
+| net | total | to rf_in | to the opposite CS drain |
+|---|---|---|---|
+| d_cgn, first drawing | 94.1 | 42.7 | 15.0 |
+| d_cgn | 61.5 | 21.8 | 2.5 |
+| d_cgp, first drawing | 112.4 | 55.0 | 16.6 |
+| d_cgp | 75.7 | 29.8 | 5.7 |
+
+The extraction puts 837 fF on rf_in against 782 fF before, and the core alone loads X with 1.32 to 1.53 pF asleep (`core_input`), against 1.19 to 1.45 pF. The drawn wells are still smaller than the schematic estimates (isolated p-well 205 um2 against 243 um2, CG pMOS n-well 355 um2 against 412 um2). The whole circuit on this core, with the bias block unchanged (`signoff sim signoff/ditan.toml BENCH --corner C --out build/try`):
+
+| figure | corner | first drawing | this drawing |
+|---|---|---|---|
+| nf_max_db | ss_hot | 4.79 | 5.14 |
+| s11_max_db | ss_hot | -7.61 | -7.24 |
+| gain_min_db | ss_cold | 15.44 | 14.74 |
+| imbalance_db, worst of 30 | tt | 0.75 | 1.16 |
+| phase_error_deg, 30 samples | tt | about 8.8 | 2.9 to 3.4 |
 
 - **rf_in shorted to vss and vdd on the first extraction.** The generator's metal1 on the left side of a guard ring runs to the ring's corner, and the rail overlapped it on the two CG devices whose rings sit on rf_in. A ring on a signal net is now placed 0.6 um farther from its rail.
 - **Both gate resistors open.** A 0.5 um metal4 pin leaves no room for a legal via3, and Magic drops the cut without a warning. Every pin is at least 0.6 um wide.
@@ -69,6 +99,17 @@ The core is drawn by `layout/ditan_core.tcl` on the kit's generators (`make layo
 - **Fingers of 9 um for a 270/27 device.** Tcl integer division truncated the finger width. It is computed in floating point.
 - **A 1 um single-finger nMOS failed metal spacing.** Source and drain via rows had no room. A single finger under 1.5 um now gets both bars over the whole finger and metal only as wide as the via.
 - **An area row alone was refused.** A kind-analog configuration needs a row measured by a bench, so the core's own row is its input capacitance asleep (`core_input`), and the area is a goal.
+- **CS nMOS current 23% low at ss_hot on 2 um fingers.** The kit's models are binned by finger width, and at ss_hot near threshold an LVT nMOS at L 0.18 carries 4.6 uA/um on 2 um fingers against 5.8 on 4 um and 7.0 on 10 um (Vgs 0.69 V). The bias replica of the CS nMOS is one 4 um finger and was set at tt against the first core's 10 um fingers, so the redrawn CS nMOS drops from 1.036 to 1.168 V at its drain. The low CS gain gives the NF, gain and imbalance losses in the table above, with every sample's imbalance on the same side. A scratch copy of the bias with the replica as two 2 um fingers and xmp_csnsrc 17% wider brought the drain back to 1.038 V and read NF 4.95 dB, S11 -7.21 dB, gain 15.32 dB, imbalance 0.36 dB worst and phase error 3.6 to 4.1 degrees. That retune belongs to the bias step and is not in this change. The CS pMOS moved 7% up and the CG stack 2.6% down for the same reason, and the core's fast-charge replicas (11 and 8.5 um fingers) no longer match the CS devices' bin, which the wake bench has not been run on.
+- **CG drain wiring of 60 fF a device, half of it to rf_in.** The generator's full-length source and drain metal1 strips face each other along every finger, and the drain bar ran 0.16 um from the gate strap. The CG devices now keep metal1 on their own bar's half of each strip (`cover`), 0.6 um between bars and 0.2 um back from the straps: 33 fF on a lone CG nMOS, with the metal1 straps below.
+- **CS gate-to-drain wiring of 18 fF, multiplied by the CS gain onto rf_in.** Short fingers put five times as many strip ends beside the gate wiring. The CS drain now lies in a middle bar between two source bars, with metal1 on the middle 30% of its strips, and every gate strap is metal1 alone: 9.5 fF on gate_csn and 11.2 fF on gate_csp. Half-length source strips were not used, because local interconnect alone along half a strip would degenerate the CS gm by a few percent.
+- **More capacitance on rf_in.** The stacked MIMs' metal3 plates face the substrate from rf_in (about 60 fF), four times as many CG gate pads and their straps lie over the wells on rf_in (71 fF to vb_cgn and vb_cgp against 25 fF), and the CG wells grew with the pad rows. Part of it is offset by the CG drains (52 fF to rf_in against 98 fF), and the rf_in spine now reaches only 12 um into each MIM row. S11 at ss_hot reads -7.24 dB against -7.61 dB.
+- **met3.2 at the gate combs.** A comb's metal3 came 0.23 um from the rail's strap, and the last source strap 0.19 um from a right comb. The comb's via stack stops 0.5 um short of its rail end, and the straps over a device end 0.5 um inside its ring.
+- **capm.11 under the CG gate decoupling MIM.** The metal3 that joins cdcgp's bottom plate to the vss column ran 0.6 um under the MIM. It runs 1.4 um under it, and only its stem climbs into the plate, well inside the MIM's edges.
+- **via.5a on the CG source rings.** A via1 on the generator's 0.23 um ring metal had 0.055 um of metal1 on every side. Each such via sits on 0.36 um of metal1.
+- **met1.2 between stacked CG rings.** The generator's left-side metal1 stops 0.09 um short of the corner that two sub-rows share. It is painted across.
+- **li.3 and met1.2 with a whole strip anchored.** Asked for a 100% strip anchored at one end, the generator shifts it past the strip's end. Whole strips take no anchor.
+- **CS nMOS gate feeds of 0.34 ohm.** xccsn sat at the bottom of a row set by the 50 um decoupling MIM, so its feeds ran 29 um. It sits at the row's top: 0.20 ohm.
+- **Sleep switch via1 read 1.5 times their rating.** The current record gave each bar the device's whole current, where a 10 um finger has two bars of each net. Each bar takes its share.
 
 ## Control nets
 
