@@ -876,17 +876,9 @@ proc wire_big {name chan gate_chan rail} {
                 [expr {$bx1 - 0.02}] $y1 [expr {$bx2 + 0.02}] $y2
             set straps [lmap v [dict get $d verticals] {if {[lindex $v 0] eq $net} {lrange $v 1 2} else continue}]
             if {$straps ne "" && !($name in {xcgn xcgp} && $net eq "source")} {
-                set worst 0.0
-                set probe_x $bx1
-                set n [llength $straps]
-                for {set j 0} {$j < $n} {incr j} {
-                    lassign [lindex $straps $j] v1 v2
-                    set left [expr {$j == 0 ? $v1 - $bx1 : ($v1 - [lindex $straps [expr {$j - 1}] 1]) / 2.0}]
-                    set right [expr {$j == $n - 1 ? $bx2 - $v2 : ([lindex $straps [expr {$j + 1}] 0] - $v2) / 2.0}]
-                    foreach length [list $left $right] x [list [expr {$v1 - 0.05}] [expr {$v2 + 0.04}]] {
-                        if {$length > $worst} { set worst $length; set probe_x $x }
-                    }
-                }
+                # a strap may overhang the bar's end by its metal
+                set straps [lmap v $straps {lassign $v v1 v2; list [expr {max($v1, $bx1)}] [expr {min($v2, $bx2)}]}]
+                lassign [worst_bar_run $bx1 $bx2 $straps] worst probe_x
                 set fraction [expr {$bar_share * $worst / ($bx2 - $bx1)}]
                 if {$worst > 0.1} {
                     probe_across_horizontal ${name}_${net}_bar_$k [list $path_branch $fraction] m2 $probe_x $y1 $y2

@@ -392,12 +392,32 @@ proc strap_ohm {straps length ends} {
     foreach s $straps {
         lassign $s y1 y2 pads metals
         set width [expr {$y2 - $y1}]
+        if {$width <= 0} { error "strap $y1 $y2 has no width" }
         set sheets 0.0
         foreach metal $metals { set sheets [expr {$sheets + $width / $sheet_ohm($metal)}] }
         set r [expr {$length / $sheets}]
         set conductance [expr {$conductance + 1.0 / ($r / ($ends == 2 ? 12.0 : 3.0))}]
     }
     return [expr {1.0 / $conductance}]
+}
+
+# Longest run of a bar that feeds one of its straps from one side: from the
+# bar's end to the first or last strap, or half the gap between two straps.
+# Returns the run and an x beside the strap on that side. Straps go left to right.
+proc worst_bar_run {x1 x2 straps} {
+    set worst 0.0
+    set probe $x1
+    set n [llength $straps]
+    for {set j 0} {$j < $n} {incr j} {
+        lassign [lindex $straps $j] v1 v2
+        if {$v1 < $x1 || $v2 > $x2 || $v2 <= $v1} { error "strap $v1 $v2 lies outside the bar $x1 $x2" }
+        set left [expr {$j == 0 ? $v1 - $x1 : ($v1 - [lindex $straps [expr {$j - 1}] 1]) / 2.0}]
+        set right [expr {$j == $n - 1 ? $x2 - $v2 : ([lindex $straps [expr {$j + 1}] 0] - $v2) / 2.0}]
+        foreach length [list $left $right] x [list [expr {$v1 - 0.05}] [expr {$v2 + 0.04}]] {
+            if {$length > $worst} { set worst $length; set probe $x }
+        }
+    }
+    return [list $worst $probe]
 }
 
 # RECORDS
