@@ -11,16 +11,16 @@ rsrc src ext 50
 ecgn_d cgn_d 0 xdut.d_cgn 0 1
 ecgn_g cgn_g 0 xdut.vb_cgn 0 1
 ecgn_s cgn_s 0 rf_in 0 1
-xprobe_cgn cgn_d cgn_g cgn_s cgn_s sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6
+xprobe_cgn cgn_d cgn_g cgn_s cgn_s sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=80 ad=58 as=58 pd=246.4 ps=246.4
 ecgp_d cgp_d 0 xdut.d_cgp 0 1
 ecgp_g cgp_g 0 xdut.vb_cgp 0 1
-xprobe_cgp cgp_d cgp_g cgn_s cgn_s sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=317.4 ps=317.4
+xprobe_cgp cgp_d cgp_g cgn_s cgn_s sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=120 ad=87 as=87 pd=369.6 ps=369.6
 ecsn_d csn_d 0 xdut.d_csn 0 1
 ecsn_g csn_g 0 xdut.xcore.gate_csn 0 1
-xprobe_csn csn_d csn_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=20 ad=58 as=58 pd=211.6 ps=211.6
+xprobe_csn csn_d csn_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=100 ad=58 as=58 pd=258 ps=258
 ecsp_d csp_d 0 xdut.d_csp 0 1
 ecsp_g csp_g 0 xdut.xcore.gate_csp 0 1
-xprobe_csp csp_d csp_g vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=27 ad=78.3 as=78.3 pd=285.7 ps=285.7
+xprobe_csp csp_d csp_g vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=108 ad=78.3 as=78.3 pd=332.64 ps=332.64
 
 .control
 set num_threads=1
