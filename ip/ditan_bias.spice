@@ -68,10 +68,10 @@ xmn_cgsink cgp_raw sink_gate vss vss sky130_fd_pr__nfet_01v8 w=352 l=1 nf=64 ad=
 * corner. A fixed shift current let the replica Vds drift 0.2 V from the core, and DIBL then
 * moved the CS current by 13%. The boost follower charges the CS coupling MIM at wake, since
 * the divider alone gives about 10 uA.
-xmp_csnsrc csn_drain top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=355 l=1 nf=36 ad=102.95 as=102.95 pd=375.88 ps=375.88 $ about 80 uA at tt; with the replica at the core's finger width it needs 10% more for the same CS nMOS current
+xmp_csnsrc csn_drain top_gate vdd_sw vdd sky130_fd_pr__pfet_01v8_lvt w=324 l=1 nf=36 ad=93.96 as=93.96 pd=344.88 ps=344.88 $ about 72 uA at tt, the replica's 65 uA and the divider's 7 uA
 xmn_csnrep csn_drain csn_raw vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16 $ CS nMOS / 50, in the core's 2 um fingers
-xr_csnshift csn_drain csn_raw vss sky130_fd_pr__res_high_po w=0.35 l=42 $ with xr_csnbottom, holds the replica drain near the CS drain; low enough that vb_csn settles by ready
-xr_csnbottom csn_raw vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 14 uA divider current
+xr_csnshift csn_drain csn_raw vss sky130_fd_pr__res_high_po w=0.35 l=84 $ with xr_csnbottom, holds the replica drain near the CS drain; low enough that vb_csn settles by ready
+xr_csnbottom csn_raw vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 7 uA; the divider's share of the source current falls when hot, so a larger share moved the CS nMOS current against the CG current over the corners
 xmn_csn_boost vdd_sw csn_drain csn_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ off once the shift is under Vt
 cw_csn_drain csn_drain vss 5f $ wire estimate
 cw_csn_raw csn_raw vss 5f $ wire estimate
