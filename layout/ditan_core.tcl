@@ -99,12 +99,12 @@ array set branch {xcsn csn xsleepn csn xcsp csp xsleepp csp xcgn cgn xcgp cgn xs
 # The CS pMOS's first source strap also carries the R_CG loads' current from the vdd rail.
 array set tie_branch {xcsp cgn}
 
-# Each clamp sits in the row of the other type, where its gate net's track and
-# its enable already run, so its guard ring is tied to its source.
-set source_rings {xclampp xclampn}
+# The CS gate devices sit in the CS device's own row, so the transmission gate
+# of the other type has its guard ring tied to a supply track of the row channel.
+array set ring_tie {xfastnp vdd xfastpn vss}
 proc ring_of {name} {
-    global source_rings
-    return [expr {$name in $source_rings ? "source" : "rail"}]
+    global ring_tie
+    return [expr {[info exists ring_tie($name)] ? "tie" : "rail"}]
 }
 
 # LOADS
@@ -290,17 +290,16 @@ proc mos_cell {name side body} {
     if {![info exists cell_cache($name)]} {
         lassign $size($name) w l nf
         set rail_via [expr {$body eq "rail" ? 100 : 0}]
-        set channel_via [expr {$body eq "rail" && $side > 0 ? 100 : 0}]
+        set channel_via [expr {($body eq "rail" && $side > 0) || $body eq "tie" ? 100 : 0}]
         if {$side > 0} {
             set ring [list viagb $rail_via viagt $channel_via]
         } else {
             set ring [list viagt $rail_via viagb $channel_via]
         }
         # Metal1 on the left side and on a top or bottom side meet badly at the
-        # corner (met1.1, mcon.2), so only a ring tied to the source gets the left side.
-        set left_via [expr {$body eq "source" ? 100 : 0}]
+        # corner (met1.1, mcon.2), so no ring gets the left side.
         set cell_cache($name) [magic::gencell_makecell sky130::sky130_fd_pr__$model($name) \
-            w [format %.2f [expr {double($w) / $nf}]] l $l nf $nf guard 1 viagl $left_via viagr 0 {*}$ring]
+            w [format %.2f [expr {double($w) / $nf}]] l $l nf $nf guard 1 viagl 0 viagr 0 {*}$ring]
     }
     return $cell_cache($name)
 }
@@ -321,8 +320,8 @@ proc mos {name x yrow side body {margin 0.3}} {
     lassign $size($name) w l nf
     set finger [format %.2f [expr {double($w) / $nf}]]
     set half [expr {$finger / 2.0}]
-    # A ring on a signal net keeps its corner metal clear of the rail.
-    if {$body eq "source"} { set yrow [expr {$yrow + $side * 0.6}] }
+    # A ring off the row's rail keeps clear of it.
+    if {$body ne "rail"} { set yrow [expr {$yrow + $side * 0.6}] }
     set cy [expr {$yrow + $side * $half}]
     set ws [spine_width $name]
     set cell [mos_cell $name $side $body]
@@ -379,10 +378,6 @@ proc mos {name x yrow side body {margin 0.3}} {
             set first 0
             set last [expr {2 * ($nf / 2)}]
             paint_box m2 $x $y1 [expr {$x0 + $last * $pitch + $strip}] $y2
-            if {$body eq "source"} {
-                set ring_x [expr {$bx1 + 0.265}]
-                via m2c [expr {$ring_x - 0.13}] [expr {$y1 + 0.09}] [expr {$ring_x + 0.13}] [expr {$y2 - 0.09}]
-            }
         } else {
             set first 1
             set last $nf
@@ -575,10 +570,13 @@ proc finger_max {names} {
     return [tcl::mathfunc::max {*}[lmap name $names {expr {double([lindex $size($name) 0]) / [lindex $size($name) 2]}}]]
 }
 set big_n {xcphn xsleepcg xsleepp}
-set cluster_n {xfastnn xcopynd xfastpn xcopypn xcopypsw xclampp}
+set cluster_n {xcopynd xcopypn xcopypsw}
 set big_p {xcphp xsleepn}
-set cluster_p {xfastnp xcopynp xcopynsw xfastpp xcopypd xclampn}
-set finger_p [finger_max [concat $big_p $cluster_p]]
+set cluster_p {xcopynp xcopynsw xcopypd}
+# devices on a CS gate, left to right up to the CS device's left comb
+set gate_cluster_n {xfastnp xfastnn xclampn}
+set gate_cluster_p {xfastpn xfastpp xclampp}
+set finger_p [finger_max [concat $big_p $cluster_p $gate_cluster_p]]
 
 # ARRAY ORDER
 # The CG units come first, beside the CG devices, so the CG drain tracks stay
@@ -639,21 +637,30 @@ set cluster_n_end $cluster_x
 foreach name $cluster_n { set cluster_n_end [expr {$cluster_n_end + [mos_width $name 1 [ring_of $name]] + $device_gap}] }
 set cluster_p_end $cluster_x
 foreach name $cluster_p { set cluster_p_end [expr {$cluster_p_end + [mos_width $name -1 [ring_of $name]] + $device_gap}] }
+foreach {side names} [list 1 $gate_cluster_n -1 $gate_cluster_p] {
+    set x [expr {$x_cs - $device_gap}]
+    foreach name $names { set x [expr {$x - [mos_width $name $side [ring_of $name]] - $device_gap}] }
+    set gate_cluster_x($side) [expr {$x + $device_gap}]
+}
 set link_x [expr {max($cluster_n_end, $cluster_p_end, $array_x1 + $array_width) + 1.0}]
 
 # BOTTOM MIM ROW
 # The coupling MIM sits at the row's top, next to its device's gate feeds.
 set mim_gap 2.0
 set cdcgn [place_corner [mim_cell xcdcgn] xcdcgn $cdcgn_x 0]
-set rgcsn [place_corner [gate_res_cell xrgcsn] xrgcsn [expr {[lindex $cdcgn 2] + $mim_gap + 1.5}] 0]
 lassign $mim(xccsn) w l
 set ccsn_height [expr {$l + 2 * 0.4}]
 set ccsn [stacked_mim xccsn $x_cs [expr {max(0, [lindex $cdcgn 3] - $ccsn_height)}]]
-set mim_top_n [tcl::mathfunc::max [lindex [dict get $ccsn bounds] 3] [lindex $rgcsn 3] [lindex $cdcgn 3]]
+set mim_top_n [tcl::mathfunc::max [lindex [dict get $ccsn bounds] 3] [lindex $cdcgn 3]]
+# Each gate resistor stands at the left of its coupling MIM, its CS gate end beside the plate.
+set gate_res_x [expr {$x_cs - 2.6}]
+lassign [measure [gate_res_cell xrgcsn]] res_width res_height
+set rgcsn [place_corner [gate_res_cell xrgcsn] xrgcsn [expr {$gate_res_x - $res_width / 2.0}] \
+    [expr {[lindex [dict get $ccsn bounds] 3] - $res_height}]]
 
 # GATE CHANNEL N
 set gate_n_top [channel gate_n [expr {$mim_top_n + $mim_gap}] 1 0 \
-    {gate_csn 1.0 vb_cgn 0.6 vb_csn 0.6 bias_en 0.6 fast 0.6 vss 0.8}]
+    {vb_cgn 0.6 vb_csn 0.6 bias_en 0.6 fast 0.6 fast_b 0.6 bias_en_b 0.6 vss 0.8}]
 
 # N ROW
 set vss_rail [list [expr {$gate_n_top + 0.3}] [expr {$gate_n_top + 0.3 + $rail_height}]]
@@ -676,17 +683,22 @@ foreach name $cluster_n {
     set x [expr {[dict get $dev($name) right] + $device_gap}]
 }
 set row_n_end $x
+set x $gate_cluster_x(1)
+foreach name $gate_cluster_n {
+    set dev($name) [mos $name $x $yrow_n 1 [ring_of $name]]
+    set x [expr {[dict get $dev($name) right] + $device_gap}]
+}
 diode $dev(xcopynd) 1
 set top_n [lindex $dnw_tap 3]
 foreach name [concat xcsn $big_n] { set top_n [expr {max($top_n, [dict get $dev($name) ring_far] + 0.3)}] }
-foreach name $cluster_n { set top_n [expr {max($top_n, [lindex [dict get $dev($name) bounds] 3])}] }
+foreach name [concat $cluster_n $gate_cluster_n] { set top_n [expr {max($top_n, [lindex [dict get $dev($name) bounds] 3])}] }
 
 # CHANNEL N
 # Tracks nearest the row serve the fast-charge devices and the deep n-well
 # tap; the array's nets lie above them, so no array pin crosses a lower track.
 # A vss track lies between the opposite-phase drain tracks.
 set channel_n_top [channel chan_n [expr {$top_n + 0.3}] 1 $landing {
-    gate_csp 0.6 gate_csn 0.6 copy_csn 0.6 copy_csp 0.6 copy_pn_source 0.6 vdd 0.6
+    copy_csn 0.6 copy_csp 0.6 copy_pn_source 0.6 vdd 0.6
     vss 0.8 d_cgn 1.0 vss.shield 0.8 d_csn 2.0 rail_cgp 1.4 rail_csp 2.4}]
 
 # LOAD ARRAY
@@ -711,7 +723,7 @@ foreach unit $array_units {
 # CHANNEL P
 # The same order as channel N, counted down from the row.
 set tracks_p {
-    gate_csp 0.6 gate_csn 0.6 copy_csn 0.6 copy_csp 0.6 copy_np_source 0.6
+    copy_csn 0.6 copy_csp 0.6 copy_np_source 0.6
     vdd 1.4 vss 0.6 d_cgp 1.0 vss.shield 0.8 d_csp 2.0 rail_csn 2.4}
 set channel_p_depth [channel depth_only 0 1 $landing $tracks_p]
 set channel_p_edge [expr {$ring_y2 + 0.3 + $channel_p_depth}]
@@ -733,21 +745,28 @@ foreach name $cluster_p {
     set x [expr {[dict get $dev($name) right] + $device_gap}]
 }
 set row_p_end $x
+set x $gate_cluster_x(-1)
+foreach name $gate_cluster_p {
+    set dev($name) [mos $name $x $yrow_p -1 [ring_of $name]]
+    set x [expr {[dict get $dev($name) right] + $device_gap}]
+}
 diode $dev(xcopypd) -1
 set vdd_rail [list [expr {$yrow_p + 0.75}] [expr {$yrow_p + 0.75 + $rail_height}]]
 
 # GATE CHANNEL P
 set gate_p_top [channel gate_p [expr {[lindex $vdd_rail 1] + 0.3}] 1 0 \
-    {fast_b 0.6 bias_en_b 0.6 vb_csp 0.6 vb_cgp 0.6 gate_csp 1.0}]
+    {fast_b 0.6 bias_en_b 0.6 fast 0.6 bias_en 0.6 vb_csp 0.6 vb_cgp 0.6}]
 
 # TOP MIM ROW
 set mim_y [expr {$gate_p_top + $mim_gap}]
 set ccsp [stacked_mim xccsp $x_cs $mim_y]
 set cdcgp [place_corner [mim_cell xcdcgp] xcdcgp $cdcgp_x $mim_y]
-set rgcsp [place_corner [gate_res_cell xrgcsp] xrgcsp [expr {[lindex $cdcgp 2] + $mim_gap + 1.5}] $mim_y]
-set vss_x [expr {max($row_n_end, $row_p_end, $link_x + 7.8, [lindex $rgcsp 2] + 2.0) + 1.0}]
+lassign [measure [gate_res_cell xrgcsp]] res_width res_height
+set rgcsp [place_corner [gate_res_cell xrgcsp] xrgcsp [expr {$gate_res_x - $res_width / 2.0}] $mim_y]
+set links {copy_csn copy_csp vdd fast fast_b bias_en bias_en_b}
+set vss_x [expr {max($row_n_end, $row_p_end, $link_x + 1.2 * [llength $links] + 0.6, [lindex $cdcgp 2] + 2.0) + 1.0}]
 set right_edge [expr {$vss_x + 2.0}]
-set left_edge [expr {$x_cs - 1.0}]
+set left_edge [expr {min($gate_cluster_x(1), $gate_cluster_x(-1), $gate_res_x - 0.5) - 1.0}]
 
 # RAILS
 # Metal1 rails with a metal3 strap over each; the strapped devices' sources
@@ -907,12 +926,9 @@ foreach name [concat xcsp xcgp $big_p] { wire_big $name chan_p gate_p $vdd_rail 
 # SMALL DEVICE WIRING
 # name: source drain gate, with vss at the rail
 set wiring_n {
-    xfastnn  gate_csn copy_csn fast
     xcopynd  vss copy_csn copy_csn
-    xfastpn  gate_csp copy_csp fast
     xcopypn  copy_pn_source copy_csp vb_csn
     xcopypsw vss copy_pn_source fast
-    xclampp  vdd gate_csp bias_en
 }
 foreach {name source drain gate} $wiring_n {
     set d $dev($name)
@@ -926,12 +942,9 @@ foreach {name source drain gate} $wiring_n {
 }
 
 set wiring_p {
-    xfastnp  gate_csn copy_csn fast_b
     xcopynp  copy_np_source copy_csn vb_csp
     xcopynsw vdd copy_np_source fast_b
-    xfastpp  gate_csp copy_csp fast_b
     xcopypd  vdd copy_csp copy_csp
-    xclampn  vss gate_csn bias_en_b
 }
 foreach {name source drain gate} $wiring_p {
     set d $dev($name)
@@ -942,6 +955,55 @@ foreach {name source drain gate} $wiring_p {
     }
     spine_pin $d drn chan_p $drain -1
     if {$gate ne $drain} { gate_pin $d gate_p $gate }
+}
+
+# CS GATE DEVICES
+# name: source drain gate; the drain is the CS gate, which reaches the CS
+# device's left comb in metal3 across the row.
+set wiring_gate {
+    xfastnp copy_csn gate_csn fast_b
+    xfastnn copy_csn gate_csn fast
+    xclampn vss      gate_csn bias_en_b
+    xfastpn copy_csp gate_csp fast
+    xfastpp copy_csp gate_csp fast_b
+    xclampp vdd      gate_csp bias_en
+}
+proc gate_jumper {d comb side} {
+    lassign [dict get $d drn] x1 x2
+    lassign [dict get $d drn_y] y1 y2
+    lassign $comb c1 c2 c3 c4
+    set j1 [expr {max($y1, $c2 + ($side > 0 ? 0.5 : 0.05))}]
+    set j2 [expr {min($y2, $c4 - ($side > 0 ? 0.05 : 0.5))}]
+    if {$j2 - $j1 < 0.4} { error "a CS gate spine misses its comb" }
+    via m3c [expr {$x1 + 0.1}] [expr {$j1 + 0.05}] [expr {$x2 - 0.1}] [expr {$j2 - 0.05}]
+    paint_box m3 $x1 $j1 [expr {$c1 + 0.6}] $j2
+}
+proc tie_ring {name chan} {
+    global dev model ring_tie
+    set d $dev($name)
+    set side [expr {$chan eq "chan_n" ? 1 : -1}]
+    lassign [dict get $d bounds] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set offset [expr {[string match pfet* $model($name)] ? 0.83 : 0.785}]
+    set y [expr {[dict get $d cy] + $side * ([dict get $d half] + $offset)}]
+    via m2c [expr {$x - 0.23}] [expr {$y - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
+    row_pin $chan $ring_tie($name) [expr {$x - 0.3}] [expr {$x + 0.3}] $y
+}
+foreach {name source drain gate} $wiring_gate {
+    set d $dev($name)
+    if {$name in $gate_cluster_n} {
+        lassign [list 1 chan_n gate_n $vss_rail xcsn] side chan gate_chan rail cs
+    } else {
+        lassign [list -1 chan_p gate_p $vdd_rail xcsp] side chan gate_chan rail cs
+    }
+    if {$source in {vss vdd}} {
+        source_to_rail $d $rail
+    } else {
+        spine_pin $d src $chan $source $side
+    }
+    gate_jumper $d [lindex [dict get $dev($cs) combs] 0] $side
+    gate_pin $d $gate_chan $gate
+    if {[ring_of $name] eq "tie"} { tie_ring $name $chan }
 }
 
 # SUPPLY TIES TO THE CHANNELS
@@ -968,8 +1030,9 @@ lassign $dnw_tap a1 a2 a3 a4
 via m2c [expr {$a1 + 0.4}] [expr {$a2 + 0.12}] [expr {$a1 + 1.0}] [expr {$a4 - 0.12}]
 row_pin chan_n vdd [expr {$a1 + 0.35}] [expr {$a1 + 1.05}] [expr {$a2 + 0.25}]
 
-# gate channel N gets vss from the rail at both ends
-foreach x [list [expr {$left_edge + 0.1}] $vss_x] {
+# Gate channel N gets vss from the rail at both ends of its vss track, which
+# stops short of the CS gate feeds.
+foreach x [list [expr {$spine_x1 - 2.0}] $vss_x] {
     via m2c [expr {$x + 0.1}] [expr {[lindex $vss_rail 0] + 0.2}] [expr {$x + 0.5}] [expr {[lindex $vss_rail 1] - 0.2}]
     side_pin gate_n vss $x [expr {$x + 0.6}] [lindex $vss_rail 1]
 }
@@ -1004,11 +1067,13 @@ foreach pad $pads {
 }
 
 # LINKS
-link gate_csn $link_x gate_n chan_n
-link gate_csp $link_x chan_p gate_p
-set x [expr {$link_x + 1.2}]
-foreach net {gate_csn gate_csp copy_csn copy_csp vdd} {
-    link $net $x chan_n chan_p
+set x $link_x
+foreach net $links {
+    if {$net in {copy_csn copy_csp vdd}} {
+        link $net $x chan_n chan_p
+    } else {
+        link $net $x gate_n gate_p
+    }
     set x [expr {$x + 1.2}]
 }
 
@@ -1055,10 +1120,10 @@ foreach pair [list $ccsn $ccsp] {
     via via4 [expr {$spine_x1 + 0.3}] [expr {$cy - 2.8}] [expr {$spine_x2 - 0.3}] [expr {$cy + 2.8}]
 }
 
-# CS GATE FEEDS
+# GATE FEEDS
 # Each comb carries m3 and m4 over its m2 with vias along its whole height, and
-# a metal4 feed from the coupling MIM's shared plate. The feed crosses the
-# gate channel, where it also lands on the gate track.
+# a metal4 feed from the MIM plate. A CG feed also lands on its gate track as
+# it crosses the gate channel. A CS gate has no track.
 set feed_width 3.0
 # The stack stops 0.5 um short of the comb's rail end, clear of the rail's metal3.
 proc comb_stack {comb side} {
@@ -1070,7 +1135,7 @@ proc comb_stack {comb side} {
     return $box
 }
 
-proc feed_gate {name plate gate_chan track} {
+proc feed_gate {name plate {gate_chan ""} {track ""}} {
     global dev feed_width gate_wiring sheet_ohm cut_ohm
     set d $dev($name)
     set side [dict get $d side]
@@ -1093,9 +1158,11 @@ proc feed_gate {name plate gate_chan track} {
         set from [expr {$side > 0 ? $p4 - 0.5 : $p2 + 0.5}]
         set to [expr {$side > 0 ? $c2 + 1.0 : $c4 - 1.0}]
         paint_box m4 $f1 $from $f2 $to
-        lassign [track_span $gate_chan $track] t1 t2
-        via via3 [expr {$f1 + 0.1}] [expr {$t1 + 0.1}] [expr {$f2 - 0.1}] [expr {$t2 - 0.1}]
-        attach $gate_chan $track $f1 $f2
+        if {$track ne ""} {
+            lassign [track_span $gate_chan $track] t1 t2
+            via via3 [expr {$f1 + 0.1}] [expr {$t1 + 0.1}] [expr {$f2 - 0.1}] [expr {$t2 - 0.1}]
+            attach $gate_chan $track $f1 $f2
+        }
         set feed_length [expr {abs($to - $from)}]
         lappend feeds [list [expr {$f2 - $f1}] $feed_length $box]
     }
@@ -1104,8 +1171,8 @@ proc feed_gate {name plate gate_chan track} {
 
 lassign [bottom_strip $cdcgn] x1 y1 x2 y2
 m4_pin gate_n vss $x1 $x2 [expr {$y2 - 0.6}]
-set feeds(xcsn) [feed_gate xcsn [dict get $ccsn plate] gate_n gate_csn]
-set feeds(xcsp) [feed_gate xcsp [dict get $ccsp plate] gate_p gate_csp]
+set feeds(xcsn) [feed_gate xcsn [dict get $ccsn plate]]
+set feeds(xcsp) [feed_gate xcsp [dict get $ccsp plate]]
 set feeds(xcgn) [feed_gate xcgn [top_plate $cdcgn] gate_n vb_cgn]
 set feeds(xcgp) [feed_gate xcgp [top_plate $cdcgp] gate_p vb_cgp]
 
@@ -1127,20 +1194,21 @@ foreach {name key} {chan_n vss chan_n vss.shield chan_p vss chan_p vss.shield} {
     attach $name $key $vss_x [expr {$vss_x + 0.6}]
 }
 
-# gate resistors: the end near the channel goes to the CS gate, the far end to its bias line
-proc gate_res_pins {bounds name near far direction} {
+# Gate resistors: the end near the gate channel joins the MIM plate in metal4,
+# the far end climbs in metal2 to its bias track.
+proc gate_res_pins {bounds plate name far direction} {
     lassign $bounds x1 y1 x2 y2
     set rx [expr {($x1 + $x2) / 2.0}]
     set near_y [expr {$direction > 0 ? $y2 - 1.05 : $y1 + 1.05}]
     set far_y [expr {$direction > 0 ? $y1 + 1.05 : $y2 - 1.05}]
     stack 1 4 [expr {$rx - 0.2}] [expr {$near_y - 0.5}] [expr {$rx + 0.2}] [expr {$near_y + 0.5}]
-    m4_pin $name $near [expr {$rx - 0.3}] [expr {$rx + 0.3}] $near_y
+    paint_box m4 [expr {$rx - 0.3}] [expr {$near_y - 0.3}] [expr {[lindex $plate 0] + 1.0}] [expr {$near_y + 0.3}]
     paint_box m1 [expr {$rx - 0.125}] [expr {$far_y - 0.5}] [expr {$rx + 1.8}] [expr {$far_y + 0.5}]
-    stack 1 4 [expr {$rx + 1.2}] [expr {$far_y - 0.3}] [expr {$rx + 1.6}] [expr {$far_y + 0.3}]
-    m4_pin $name $far [expr {$rx + 1.1}] [expr {$rx + 1.7}] $far_y
+    stack 1 2 [expr {$rx + 1.2}] [expr {$far_y - 0.3}] [expr {$rx + 1.6}] [expr {$far_y + 0.3}]
+    side_pin $name $far [expr {$rx + 1.1}] [expr {$rx + 1.7}] $far_y
 }
-gate_res_pins $rgcsn gate_n gate_csn vb_csn 1
-gate_res_pins $rgcsp gate_p gate_csp vb_csp -1
+gate_res_pins $rgcsn [dict get $ccsn plate] gate_n vb_csn 1
+gate_res_pins $rgcsp [dict get $ccsp plate] gate_p vb_csp -1
 
 # TRACKS
 paint_tracks
