@@ -157,7 +157,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 # source.
 #
 # options: ends, rows, ring (rail or left: the side whose ring carries
-# metal1), combs (left, right), comb_width, strap (width of the rail-side strap
+# metal1), combs (left, right), comb_width, strap (width of every strap
 # beyond its pad row), bar_gap, and optionally bar_inset (bars kept back from
 # the straps), cover, strap_metal (m1, or m1 m2 by default) and bars (sd,
 # or sds for a drain bar between two source bars).
@@ -286,34 +286,32 @@ proc strapped_mos {model w l nf x ring_y side options} {
         if {$r > 0} { lappend pad_rows [expr {[lindex $centres [expr {$r - 1}]] + $side * ($half + $contact)}] }
         if {$r < $rows} { lappend pad_rows [expr {[lindex $centres $r] - $side * ($half + $contact)}] }
         # Alternating pads (one end a finger) are far enough apart, and a poly
-        # row over them would join the other fingers' ends as well. From L 0.33
-        # the pads are the fingers' own width and keep their spacing.
-        if {[dict get $options ends] == 2 && $l < 0.33} {
+        # row over them would join the other fingers' ends as well. From L 0.25
+        # the pads keep the 0.21 um poly spacing, and a poly row would only add
+        # gate capacitance.
+        if {[dict get $options ends] == 2 && $pitch - $pad < 0.2099} {
             foreach y $pad_rows {
                 paint_box poly $pad_x1 [expr {$y - 0.165}] $pad_x2 [expr {$y + 0.165}]
                 paint_box li $pad_x1 [expr {$y - 0.085}] $pad_x2 [expr {$y + 0.085}]
             }
         }
-        if {[llength $edges] == 2} {
-            lassign $edges y1 y2
-        } elseif {$r == 0} {
-            set y2 [lindex $edges 0]
-            set y1 [expr {$y2 - $side * (0.23 + $rail_strap)}]
-        } else {
-            set y1 [lindex $edges 0]
-            set y2 [expr {$y1 + $side * 0.83}]
+        # One strap on each pad row, reaching beyond it by the strap option.
+        # A shared row has two, with the guard ring left bare between them.
+        set outward [expr {$r > 0 ? $side : -$side}]
+        foreach edge $edges direction [expr {[llength $edges] == 2 ? [list $side [expr {-$side}]] : [list $outward]}] {
+            set y2 [expr {$edge + $direction * (0.23 + $rail_strap)}]
+            set s1 [expr {min($edge, $y2)}]
+            set s2 [expr {max($edge, $y2)}]
+            if {$strap_metal eq "m1"} {
+                paint_box m1 $strap_x1 $s1 $strap_x2 $s2
+            } else {
+                paint_box m1 $pad_x1 $s1 $pad_x2 $s2
+                paint_box m2 $strap_x1 $s1 $strap_x2 $s2
+                # the via area is the strap itself, which already holds the enclosure
+                paint_box m2c $pad_x1 $s1 $pad_x2 $s2
+            }
+            lappend straps [list $s1 $s2 [expr {$pad_x2 - $pad_x1}] $strap_metal]
         }
-        set s1 [expr {min($y1, $y2)}]
-        set s2 [expr {max($y1, $y2)}]
-        if {$strap_metal eq "m1"} {
-            paint_box m1 $strap_x1 $s1 $strap_x2 $s2
-        } else {
-            paint_box m1 $pad_x1 $s1 $pad_x2 $s2
-            paint_box m2 $strap_x1 $s1 $strap_x2 $s2
-            # the via area is the strap itself, which already holds the enclosure
-            paint_box m2c $pad_x1 $s1 $pad_x2 $s2
-        }
-        lappend straps [list $s1 $s2 [expr {$pad_x2 - $pad_x1}] $strap_metal]
     }
 
     # combs
