@@ -58,16 +58,16 @@ The second core moves more of the CS gm into an L 0.18 LVT CS nMOS, shortens the
 
 ## Core layout
 
-The core is drawn by `layout/ditan_core.tcl` on the kit's generators, with the painting, via and device procedures in `layout/paint.tcl` (`make layout`). It measures 181.8 x 230.9 um (41,979 um2) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The CS devices sit at the left over and under their coupling MIMs, the rf_in spine runs between them and the CG devices, and the CG units take the left end of the load array, beside the CG devices, so the CG drain tracks are 28 and 39 um long. A linear gradient along the array then shifts R_CG against R_CS by its slope over about 40 um.
+The core is drawn by `layout/ditan_core.tcl` on the kit's generators, with the painting, via and device procedures in `layout/paint.tcl` (`make layout`). It measures 199.1 x 227.9 um (45,383 um2) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The CS devices sit at the left over and under their coupling MIMs, with the small devices on each CS gate (fast-charge switches and clamp) in the same row at their left and the gate resistors at the left of the MIMs. The rf_in spine runs between them and the CG devices, and the CG units take the left end of the load array, beside the CG devices, so the CG drain tracks are 28 and 39 um long. A linear gradient along the array then shifts R_CG against R_CS by its slope over about 40 um.
 
-Each signal-path device has fingers of 2 or 2.5 um contacted at both ends, in two sub-rows on a shared guard ring. Poly, local interconnect and a metal1 strap run along every pad row, and a gate comb at one or both device ends takes a metal4 feed straight from the MIM plate below or above it. Metal3 straps over each device join its source and drain bars, the sources straight down into the rail's metal3 strap and the drains up to the row channel. `make layout` writes `build/layout/ditan_core.gates` (fingers, contacts and gate wiring) and `build/layout/ditan_core.em` (every landing, strap, track and rail probe on the three branch paths). The gate resistance from the records, with the fingers' share as R_sheet W / (12 L) plus half of one cut and its neck per finger:
+Each signal-path device has fingers of 2 or 2.5 um contacted at both ends, in two sub-rows on a shared guard ring. A metal1 strap runs along every pad row, over poly and local interconnect rows where the pads are closer than the poly spacing (L under 0.25 um), and a gate comb at one or both device ends takes a metal4 feed straight from the MIM plate below or above it. Metal3 straps over each device join its source and drain bars, the sources straight down into the rail's metal3 strap and the drains up to the row channel. `make layout` writes `build/layout/ditan_core.gates` (fingers, contacts and gate wiring) and `build/layout/ditan_core.em` (every landing, strap, track and rail probe on the three branch paths). The gate resistance from the records, with the fingers' share as R_sheet W / (12 L) plus half of one cut and its neck per finger:
 
 | device | fingers | fingers' share | wiring | total | budget |
 |---|---|---|---|---|---|
-| xcsn | 100 x 2.0 um, L 0.18 | 1.41 ohm | 0.35 ohm | 1.76 ohm | 2 ohm |
-| xcsp | 108 x 2.5 um, L 0.25 | 1.27 ohm | 0.34 ohm | 1.61 ohm | 2 ohm |
-| xcgn | 80 x 2.5 um, L 0.18 | 1.91 ohm | 0.77 ohm | 2.68 ohm | 5 ohm |
-| xcgp | 120 x 2.5 um, L 0.35 | 1.01 ohm | 1.06 ohm | 2.06 ohm | 5 ohm |
+| xcsn | 100 x 2.0 um, L 0.18 | 1.41 ohm | 0.44 ohm | 1.85 ohm | 2 ohm |
+| xcsp | 108 x 2.5 um, L 0.25 | 1.27 ohm | 0.45 ohm | 1.72 ohm | 2 ohm |
+| xcgn | 80 x 2.5 um, L 0.18 | 1.91 ohm | 1.06 ohm | 2.97 ohm | 5 ohm |
+| xcgp | 120 x 2.5 um, L 0.35 | 1.01 ohm | 1.62 ohm | 2.63 ohm | 5 ohm |
 
 Every element of `ditan_core.em` carries its ff_hot design current (6, 3.6 and 1.7 mA) within the kit's 90 C rating times 0.55. The closest are the CS pMOS sleep switch's drain landing and its via3 onto rail_csp (15 cuts at 3.6 mA, 0.91 of the rating) and its 0.55 um source straps (0.88). The rails are metal1 under a 2.5 um metal3 strap, with vdd and vss pins at both ends and at the middle of every strapped device that takes branch current.
 
@@ -109,6 +109,10 @@ The extraction puts 837 fF on rf_in against 782 fF before, and the core alone lo
 - **met1.2 between stacked CG rings.** The generator's left-side metal1 stops 0.09 um short of the corner that two sub-rows share. It is painted across.
 - **li.3 and met1.2 with a whole strip anchored.** Asked for a 100% strip anchored at one end, the generator shifts it past the strip's end. Whole strips take no anchor.
 - **CS nMOS gate feeds of 0.34 ohm.** xccsn sat at the bottom of a row set by the 50 um decoupling MIM, so its feeds ran 29 um. It sits at the row's top: 0.20 ohm.
+- **CS gates loaded by their own wiring (gate_csn 90.7 fF to the rails, gate_csp 109.3 fF).** Through the coupling MIMs this capacitance loads rf_in, and at ss_hot the whole circuit read NF 5.02 dB and S11 -7.24 dB. The fast-charge switches, clamps and gate resistors sat at the far end of the rows, so each CS gate ran 170 um of metal3 through its gate channel, both row channels and two links, beside vss and vdd tracks. Without any of that wiring a scratch extraction still read 61 fF on gate_csn and 75 fF on gate_csp. Each CS gate's three small devices now sit in the CS device's own row, left of its left comb, and reach the comb in metal3 across the row. The transmission-gate device of the other type has its guard ring tied to the supply track of the row channel. Each gate resistor stands at the left of its coupling MIM and joins the plate in metal4, and no CS gate has a track. This gave 63.0 fF on gate_csn and 77.3 fF on gate_csp.
+- **Gate pad rows and straps over the n-well and the guard rings.** At L 0.25 the pads keep the 0.21 um poly spacing, but the CS pMOS still had poly and local interconnect rows along them. The shared pad rows had one 1.25 um metal1 strap over the guard ring between the sub-rows, and the channel-side strap was 0.83 um. The poly rows are now painted only where the pads are closer than the poly spacing, and every pad row has its own strap 0.33 um wide. gate_csp fell from 58.5 to 48.7 fF to vdd, and the gate wiring rose by 0.09 to 0.10 ohm on the CS devices and by 0.29 and 0.56 ohm on the CG devices, within their budgets. The narrower CG straps took rf_in from 42.4 to 40.1 fF to vb_cgp and from 29.0 to 27.8 fF to vb_cgn. With both changes the whole circuit reads NF 4.96 dB and S11 -7.41 dB at ss_hot (noise and match benches), 5.00 dB in the gate-noise bench, and a phase error of 4.1 degrees (balance, ss_hot, no mismatch), against 5.02 dB, -7.24 dB, 5.06 dB and 4.0 degrees before. The em bench reads a worst ratio of 1.3 at ff_hot.
+- **CS gates still at 60 and 67 fF to the rails, against 30 fF.** Scratch extractions of variants show where the rest lies on gate_csn. About 18 fF is coupling to the CS device's own source strips, bars and diffusion (21 fF on gate_csp). It does not change with the width of the metal3 source straps, and moving the source bars 0.11 um farther from the gate straps took only 1 to 1.5 fF. The pads, their poly rows and straps take most of what remains, and the MIM's metal4 plate beyond its metal3 plate takes 6 fF (10 fF on gate_csp). The feeds take about 6 fF. A lower figure needs a different finger plan, not different wiring.
+- **rf_in still at 218 fF to vss, vdd, vb_cgn and vb_cgp, against 150 fF.** Only the CG straps were changed for it. The largest parts are expected in the stacked MIMs' metal3 plates over the substrate, the CG pMOS n-well and the CG nMOS p-well over its deep n-well, which the device and MIM sizes fix, so no variant was extracted for them.
 - **Sleep switch via1 read 1.5 times their rating.** The current record gave each bar the device's whole current, where a 10 um finger has two bars of each net. Each bar takes its share.
 
 ## Control nets
