@@ -112,7 +112,7 @@ The extraction puts 837 fF on rf_in against 782 fF before, and the core alone lo
 - **CS gates loaded by their own wiring (gate_csn 90.7 fF to the rails, gate_csp 109.3 fF).** Through the coupling MIMs this capacitance loads rf_in, and at ss_hot the whole circuit read NF 5.02 dB and S11 -7.24 dB. The fast-charge switches, clamps and gate resistors sat at the far end of the rows, so each CS gate ran 170 um of metal3 through its gate channel, both row channels and two links, beside vss and vdd tracks. Without any of that wiring a scratch extraction still read 61 fF on gate_csn and 75 fF on gate_csp. Each CS gate's three small devices now sit in the CS device's own row, left of its left comb, and reach the comb in metal3 across the row. The transmission-gate device of the other type has its guard ring tied to the supply track of the row channel. Each gate resistor stands at the left of its coupling MIM and joins the plate in metal4, and no CS gate has a track. This gave 63.0 fF on gate_csn and 77.3 fF on gate_csp.
 - **Gate pad rows and straps over the n-well and the guard rings.** At L 0.25 the pads keep the 0.21 um poly spacing, but the CS pMOS still had poly and local interconnect rows along them. The shared pad rows had one 1.25 um metal1 strap over the guard ring between the sub-rows, and the channel-side strap was 0.83 um. The poly rows are now painted only where the pads are closer than the poly spacing, and every pad row has its own strap 0.33 um wide. gate_csp fell from 58.5 to 48.7 fF to vdd, and the gate wiring rose by 0.09 to 0.10 ohm on the CS devices and by 0.29 and 0.56 ohm on the CG devices, within their budgets. The narrower CG straps took rf_in from 42.4 to 40.1 fF to vb_cgp and from 29.0 to 27.8 fF to vb_cgn. With both changes the whole circuit reads NF 4.96 dB and S11 -7.41 dB at ss_hot (noise and match benches), 5.00 dB in the gate-noise bench, and a phase error of 4.1 degrees (balance, ss_hot, no mismatch), against 5.02 dB, -7.24 dB, 5.06 dB and 4.0 degrees before. The em bench reads a worst ratio of 1.3 at ff_hot.
 - **CS gates still at 60 and 67 fF to the rails, against 30 fF.** Scratch extractions of variants show where the rest lies on gate_csn. About 18 fF is coupling to the CS device's own source strips, bars and diffusion (21 fF on gate_csp). It does not change with the width of the metal3 source straps, and moving the source bars 0.11 um farther from the gate straps took only 1 to 1.5 fF. The pads, their poly rows and straps take most of what remains, and the MIM's metal4 plate beyond its metal3 plate takes 6 fF (10 fF on gate_csp). The feeds take about 6 fF. A lower figure needs a different finger plan, not different wiring.
-- **rf_in still at 218 fF to vss, vdd, vb_cgn and vb_cgp, against 150 fF.** Only the CG straps were changed for it. The largest parts are expected in the stacked MIMs' metal3 plates over the substrate, the CG pMOS n-well and the CG nMOS p-well over its deep n-well, which the device and MIM sizes fix, so no variant was extracted for them.
+- **rf_in still at 218 fF to vss, vdd, vb_cgn and vb_cgp, against 150 fF.** Only the CG straps were changed for it. By the extraction's area figures, the stacked MIMs' metal3 plates give about 60 fF to vss, the CG pMOS n-well (355 um2) about 37 fF to vss and the CG nMOS p-well over its deep n-well (205 um2) about 25 fF to vdd. The device and MIM sizes fix these, and no variant was extracted for them.
 - **Sleep switch via1 read 1.5 times their rating.** The current record gave each bar the device's whole current, where a 10 um finger has two bars of each net. Each bar takes its share.
 
 ## Control nets
