@@ -71,7 +71,7 @@ mismatch: sequencer layout
 
 # CROSSINGS
 # Every bench once at every crossing of the ranges, outside CI; the figures go into the design notes.
-CROSSING_BENCHES := gain match noise balance stability headroom startup supply power sleep wake
+CROSSING_BENCHES := gain match noise gate_noise balance stability headroom startup supply power sleep wake
 
 # CROSSING_CORNERS narrows the run, for example to the skewed corners.
 CROSSING_CORNERS ?=

@@ -32,12 +32,12 @@ xcsn d_csn gate_csn vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=100 ad=5
 xcsp d_csp gate_csp vdd vdd sky130_fd_pr__pfet_01v8 w=270 l=0.25 nf=108 ad=78.3 as=78.3 pd=332.64 ps=332.64 $ L 0.25 for ro, at L 0.15 gds was a third of the load; 2.5 um fingers contacted at both ends
 
 * CS DRAIN PHASE TRIM
-* MOS capacitors on the CS drains, which lead the CG drains; sized from the extracted phase study.
-xcphn vss d_csn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=14.32 ps=14.32 $ about 0.1 pF of gate to vss, within a few percent over the corners in inversion
-xcphp vdd d_csp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=14.32 ps=14.32 $ about 0.1 pF of gate to vdd
+* An nMOS capacitor slows the CS nMOS drain, which leads the CG drains; sized from the extracted phase study.
+xcphn vss d_csn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=5.22 as=5.22 pd=20.32 ps=20.32 $ about 0.15 pF of gate to vss; more meets the phase row at ss_hot but puts the noise figure with gate resistance at the limit
 
 * CS LOADS
-* R_CS is thirteen units in parallel on each side, about 170 ohm, set with the CS currents for balance.
+* R_CS is fourteen units on the nMOS side (about 160 ohm) and thirteen on the pMOS side (about 170 ohm),
+* set with the CS currents for balance; the fourteenth centres the imbalance over the corners.
 xrcsn1 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsn2 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsn3 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
@@ -51,6 +51,7 @@ xrcsn10 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsn11 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsn12 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsn13 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+xrcsn14 rail_csn d_csn vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsp1 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsp2 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 xrcsp3 d_csp rail_csp vss sky130_fd_pr__res_high_po w=2.85 l=18.3

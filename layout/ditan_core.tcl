@@ -24,9 +24,8 @@ array set size {
     xclampn  {1 0.15 1}
 }
 
-# Phase trim capacitors on the CS drains (total width, length, fingers), as in the schematic.
-set size(xcphn) {12 1 4}
-set size(xcphp) {12 1 4}
+# Phase trim capacitor on the CS nMOS drain (total width, length, fingers), as in the schematic.
+set size(xcphn) {18 1 4}
 
 array set model {
     xcgn     nfet_01v8_lvt
@@ -34,7 +33,6 @@ array set model {
     xcsn     nfet_01v8_lvt
     xcsp     pfet_01v8
     xcphn    nfet_01v8
-    xcphp    pfet_01v8
     xsleepcg nfet_01v8
     xsleepn  pfet_01v8
     xsleepp  nfet_01v8
@@ -85,8 +83,6 @@ array set plan {
           bars sds cover {100 30} bar_inset 0.2 strap_metal m1}
     xcgp {ends 2 rows 2 ring left combs right source side drain up gate mim
           verticals {d 1.4 d 1.4} cover {45 45} bar_gap 0.6 bar_inset 0.2 strap_metal m1}
-    xcphp {ends 2 rows 1 ring rail combs right source rail drain rail gate up
-          verticals {s 0.8 d 0.8 s 0.8}}
     xsleepn {ends 2 rows 1 ring rail combs right source rail drain up gate down
           verticals {s 1.0 d 1.0 s 1.0 d 1.0 s 1.0 d 1.0 s 1.0}}
 }
@@ -113,7 +109,7 @@ set load_width 2.85
 set load_units {
     xrcgn 4 vdd d_cgn 18.3
     xrcgp 5 d_cgp rail_cgp 18.3
-    xrcsn 13 rail_csn d_csn 18.3
+    xrcsn 14 rail_csn d_csn 18.3
     xrcsp 13 d_csp rail_csp 18.3
 }
 set dummy_length 18.3
@@ -571,7 +567,7 @@ proc finger_max {names} {
 }
 set big_n {xcphn xsleepcg xsleepp}
 set cluster_n {xcopynd xcopypn xcopypsw}
-set big_p {xcphp xsleepn}
+set big_p {xsleepn}
 set cluster_p {xcopynp xcopynsw xcopypd}
 # devices on a CS gate, left to right up to the CS device's left comb
 set gate_cluster_n {xfastnp xfastnn xclampn}
@@ -812,7 +808,6 @@ array set wiring_big {
     xsleepp  {rail_csp bias_en vss}
     xcsp     {d_csp gate_csp vdd}
     xcgp     {d_cgp vb_cgp rf_in}
-    xcphp    {vdd d_csp vdd}
     xsleepn  {rail_csn bias_en_b vdd}
 }
 
