@@ -63,9 +63,11 @@ model: sequencer
 # Fixed-seed samples of the balance bench at tt, ss_cold and fs, 1.62 V, 105 C, low resistors, outside CI.
 MISMATCH_SAMPLES ?= 200
 
+# signoff sim exits non-zero when a sample misses a row, which is recorded, not stopped at; the
+# summaries fail on any sample that printed no figure.
 mismatch: sequencer layout
-	signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch
-	signoff sim benches/corners/crossings.toml balance --corner fs_hot_1v62_low --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch_skewed
+	-signoff sim signoff/ditan.toml balance --corner tt,ss_cold --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch
+	-signoff sim benches/corners/crossings.toml balance --corner fs_hot_1v62_low --samples $(MISMATCH_SAMPLES) -j 4 --out build/mismatch_skewed
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch/spec/balance
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch_skewed/spec/balance
 
