@@ -141,11 +141,15 @@ noise-breakdown:
 
 # GATE RESISTANCE AND CURRENT DENSITY
 # Each at its own corner, on the GDS and the records that make layout leaves in build/layout.
-.PHONY: gate-noise em
-gate-noise: sequencer
+.PHONY: gate-noise em rc-check
+gate-noise: sequencer layout
 	signoff sim signoff/ditan.toml gate_noise --corner ss_hot --out build/gate_noise
 	@cat build/gate_noise/spec/gate_noise/ss_hot/gate_noise.md
 
-em: sequencer
+em: sequencer layout
 	signoff sim signoff/ditan.toml em --corner ff_hot --out build/em
 	@cat build/em/spec/em/ff_hot/em_table.md
+
+# The noise bench on Magic's RC extraction of the drawn core, outside CI, against gate-noise.
+rc-check: sequencer layout
+	signoff sim benches/corners/rc_check.toml noise --corner ss_hot --out build/rc_check

@@ -213,3 +213,60 @@ The minor findings of the same pass that name no repair number:
      - minor
      - Kept floating: a pull-down added 3 uA of follower leakage at ff_hot (design notes, Corners step). The outputs settle where the follower and tail leakages meet, and the wake bench starts from that state.
      - ``sleep`` bench at every corner, and the ``wake`` bench's output levels at ready.
+
+The built design was read again with independent decks and hand calculation, on the core drawn with 10 um fingers. The serious cases of that reading are numbered as in the review (19 to 23, 28 and 29), and its minor ones that touch the core follow as M4 to M6. The figures in the last column come from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - No run carries gate resistance: the kit's MOS cards have none and the extraction is C-only. The drawn 10 um fingers contacted at one end put 45 to 53 ohm on the CS nMOS gate, and NF at ss_hot reads 5.58 dB with it against 4.79 dB in sign-off.
+     - serious
+     - Every signal-path device of the core redrawn with 2 or 2.5 um fingers contacted at both ends (1.85 ohm on the CS nMOS, 1.72 ohm on the CS pMOS, 2.97 and 2.63 ohm on the CG devices, with their gate wiring).
+     - ``gate_noise`` bench and its own rows ``noise_figure_gate_resistance`` (every locked corner) and ``gate_resistance_budget``, the crossing rows at ff, 105 C, 1.62 V, low resistors and at both skewed hot corners, and the layout fault ``tests/faults/cs_nmos_one_end.patch``. The RC cross-check in the design notes (Noise with every effect counted) also found 0.3 to 0.4 dB from the source and input wiring, which no row counts yet and ``signoff/pending`` lists.
+   * - 20
+     - At ff_hot the CS nMOS landing puts 1.73 mA through each via2 and via3 cut (0.48 mA rated at 90 C), its metal2 spine carries 3.5 mA/um and the metal1 rails, fed from one end, 3.9 mA/um.
+     - serious
+     - Every landing, strap, track and rail sized from its ff_hot current against the tech LEF's 90 C rating times 0.55, rails strapped in metal3 with pins along them.
+     - ``em`` bench at ff_hot and its own row ``current_density`` (worst ratio 1.31 over 567 drawn elements), with the path table in the design notes.
+   * - 21
+     - The outputs are 8.8 to 14 degrees from antiphase, because the CG drains lag behind their larger loads.
+     - serious
+     - CG drain wiring kept off rf_in and the CS drains (62 and 76 fF, from 94 and 112 fF), then a 0.15 pF nMOS capacitor on the CS nMOS drain.
+     - ``balance`` bench and its own row ``phase_error`` over 30 samples at every corner, with the band's worst printed beside it. Not met: 5.72 degrees at ss_hot, because a larger trim puts the noise figure with gate resistance over 5 dB. Three recorded attempts in the design notes (Phase balance), listed in ``signoff/pending``.
+   * - 23
+     - At 1.62 V and 105 C the skewed processes leave little room: NF 4.91 dB at sf with high resistors, S11 -7.41 dB at fs with high resistors, and a second mismatch draw reached 1.27 dB of imbalance at fs with low resistors.
+     - serious
+     - sf and fs at 1.62 V, hot and cold, with both resistor corners, added to the crossings; the cases within 0.3 dB of a limit became rows.
+     - ``make crossings`` (skewed table in the design notes) and the rows ``noise_figure_skewed``, ``noise_figure_gate_resistance_skewed``, ``input_match_skewed`` and ``imbalance_skewed`` (30 samples) in ``signoff/ditan_crossings.toml``, and ``make mismatch`` at fs, 105 C, 1.62 V, low resistors.
+   * - 28
+     - A gate-resistance bench could pass a failing part: the finger formula alone misses the gate wiring, a device that is not matched keeps 0 ohm, and a 2 + 3 ohm budget on the CS pair reads over the 4.8 dB aim.
+     - serious
+     - The bench reads the gate wiring from the drawn record, fails when the fingers it finds differ from the record's count or size, and checks each device against a 2 ohm (CS) or 5 ohm (CG) budget.
+     - Tests of ``scripts/gate_noise.py`` (one finger, one end against both, the contact term, a device not found, a count mismatch, a garbled record), the RC cross-check in the design notes (gate nets within 0.008 dB), and the ``gate_resistance_budget`` row with its layout fault.
+   * - 29
+     - A series resistor into the CS-side summing MIMs acts only against the follower gate's 0.1 to 0.15 pF, so it would need 650 ohm or more to fix the phase and would add about 2.4 to F - 1.
+     - serious
+     - Not used. The phase is trimmed by capacitance on the CS nMOS drain, after the CG drain wiring was cut.
+     - The phase study in the design notes, and the ``noise_figure_gate_resistance`` and ``phase_error`` rows.
+   * - M4
+     - The CS replicas in the bias use single 4 and 5.4 um fingers against the core's 10 um ones, so narrow-width effects move the current ratio.
+     - minor
+     - Every CS and CG replica drawn in the core's finger width (2 and 2.5 um). The replica divider at half its current and a fourteenth R_CS unit on the nMOS side hold the imbalance over the corners (design notes, Bias for the redrawn core).
+     - ``imbalance`` row over 30 samples at every corner and ``imbalance_skewed`` at the skewed crossings.
+   * - M5
+     - Opposite-phase drain tracks run side by side (15 to 17 fF between d_cgn and d_csn, and between d_cgp and d_csp).
+     - minor
+     - A vss track between each pair: 2.5 and 5.7 fF remain.
+     - Extracted capacitance in the design notes (Core layout), and the ``balance`` and ``noise`` benches.
+   * - M6
+     - vdd and vss reach the core only at the left end of its rails (2.4 to 7.8 ohm to the devices).
+     - minor
+     - Rails strapped in metal3, with pins at both ends and at the middle of every device that takes branch current.
+     - ``em`` bench (supply rail elements at 3.27 or more of their rating). The RC cross-check found that a single pin taken as the port still leaves 3 ohm from the CS nMOS to it, which ``signoff/pending`` lists.

@@ -58,7 +58,7 @@ The second core moves more of the CS gm into an L 0.18 LVT CS nMOS, shortens the
 
 ## Core layout
 
-The core is drawn by `layout/ditan_core.tcl` on the kit's generators, with the painting, via and device procedures in `layout/paint.tcl` (`make layout`). It measures 199.1 x 227.9 um (45,383 um2) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The CS devices sit at the left over and under their coupling MIMs, with the small devices on each CS gate (fast-charge switches and clamp) in the same row at their left and the gate resistors at the left of the MIMs. The rf_in spine runs between them and the CG devices, and the CG units take the left end of the load array, beside the CG devices, so the CG drain tracks are 28 and 39 um long. A linear gradient along the array then shifts R_CG against R_CS by its slope over about 40 um.
+The core is drawn by `layout/ditan_core.tcl` on the kit's generators, with the painting, via and device procedures in `layout/paint.tcl` (`make layout`). It measures 202.5 x 227.9 um (46,142 um2, `signoff run signoff/ditan_core.toml`) and passes both DRC decks and LVS in `signoff run signoff/ditan_core.toml`. The CS devices sit at the left over and under their coupling MIMs, with the small devices on each CS gate (fast-charge switches and clamp) in the same row at their left and the gate resistors at the left of the MIMs. The rf_in spine runs between them and the CG devices, and the CG units take the left end of the load array, beside the CG devices, so the CG drain tracks are 28 and 39 um long. A linear gradient along the array then shifts R_CG against R_CS by its slope over about 40 um.
 
 Each signal-path device has fingers of 2 or 2.5 um contacted at both ends, in two sub-rows on a shared guard ring. A metal1 strap runs along every pad row, over poly and local interconnect rows where the pads are closer than the poly spacing (L under 0.25 um), and a gate comb at one or both device ends takes a metal4 feed straight from the MIM plate below or above it. Metal3 straps over each device join its source and drain bars, the sources straight down into the rail's metal3 strap and the drains up to the row channel. `make layout` writes `build/layout/ditan_core.gates` (fingers, contacts and gate wiring) and `build/layout/ditan_core.em` (every landing, strap, track and rail probe on the three branch paths). The gate resistance from the records, with the fingers' share as R_sheet W / (12 L) plus half of one cut and its neck per finger:
 
@@ -71,7 +71,7 @@ Each signal-path device has fingers of 2 or 2.5 um contacted at both ends, in tw
 
 Every element of `ditan_core.em` carries its ff_hot design current (6, 3.6 and 1.7 mA) within the kit's 90 C rating times 0.55. The closest are the CS pMOS sleep switch's drain landing and its via3 onto rail_csp (15 cuts at 3.6 mA, 0.91 of the rating) and its 0.55 um source straps (0.88). The rails are metal1 under a 2.5 um metal3 strap, with vdd and vss pins at both ends and at the middle of every strapped device that takes branch current.
 
-The CS coupling capacitors are each an m3 MIM under an m4 MIM sharing the metal4 plate on the CS gate, with the metal3 and metal5 plates on rf_in. Two MOS capacitors, 0.1 pF each at first, trim the CS drains (xcphn, xcphp, sized at the top of the script and in the schematic). The CG drain wiring, extracted (fF):
+The CS coupling capacitors are each an m3 MIM under an m4 MIM sharing the metal4 plate on the CS gate, with the metal3 and metal5 plates on rf_in. One nMOS capacitor of about 0.15 pF trims the CS nMOS drain (xcphn, sized at the top of the script and in the schematic; Phase balance below). The CG drain wiring, extracted (fF):
 
 | net | total | to rf_in | to the opposite CS drain |
 |---|---|---|---|
@@ -99,7 +99,7 @@ The extraction puts 837 fF on rf_in against 782 fF before, and the core alone lo
 - **Fingers of 9 um for a 270/27 device.** Tcl integer division truncated the finger width. It is computed in floating point.
 - **A 1 um single-finger nMOS failed metal spacing.** Source and drain via rows had no room. A single finger under 1.5 um now gets both bars over the whole finger and metal only as wide as the via.
 - **An area row alone was refused.** A kind-analog configuration needs a row measured by a bench, so the core's own row is its input capacitance asleep (`core_input`), and the area is a goal.
-- **CS nMOS current 23% low at ss_hot on 2 um fingers.** The kit's models are binned by finger width, and at ss_hot near threshold an LVT nMOS at L 0.18 carries 4.6 uA/um on 2 um fingers against 5.8 on 4 um and 7.0 on 10 um (Vgs 0.69 V). The bias replica of the CS nMOS is one 4 um finger and was set at tt against the first core's 10 um fingers, so the redrawn CS nMOS drops from 1.036 to 1.168 V at its drain. The low CS gain gives the NF, gain and imbalance losses in the table above, with every sample's imbalance on the same side. A scratch copy of the bias with the replica as two 2 um fingers and xmp_csnsrc 17% wider brought the drain back to 1.038 V and read NF 4.95 dB, S11 -7.21 dB, gain 15.32 dB, imbalance 0.36 dB worst and phase error 3.6 to 4.1 degrees. That retune belongs to the bias step and is not in this change. The CS pMOS moved 7% up and the CG stack 2.6% down for the same reason, and the core's fast-charge replicas (11 and 8.5 um fingers) no longer match the CS devices' bin, which the wake bench has not been run on.
+- **CS nMOS current 23% low at ss_hot on 2 um fingers.** The kit's models are binned by finger width, and at ss_hot near threshold an LVT nMOS at L 0.18 carries 4.6 uA/um on 2 um fingers against 5.8 on 4 um and 7.0 on 10 um (Vgs 0.69 V). The bias replica of the CS nMOS is one 4 um finger and was set at tt against the first core's 10 um fingers, so the redrawn CS nMOS drops from 1.036 to 1.168 V at its drain. The low CS gain gives the NF, gain and imbalance losses in the table above, with every sample's imbalance on the same side. A scratch copy of the bias with the replica as two 2 um fingers and xmp_csnsrc 17% wider brought the drain back to 1.038 V and read NF 4.95 dB, S11 -7.21 dB, gain 15.32 dB, imbalance 0.36 dB worst and phase error 3.6 to 4.1 degrees. The bias was then retuned (Bias for the redrawn core, below). The CS pMOS moved 7% up and the CG stack 2.6% down for the same reason, and the core's fast-charge replicas (11 and 8.5 um fingers) no longer match the CS devices' bin, which the wake bench has not been run on.
 - **CG drain wiring of 60 fF a device, half of it to rf_in.** The generator's full-length source and drain metal1 strips face each other along every finger, and the drain bar ran 0.16 um from the gate strap. The CG devices now keep metal1 on their own bar's half of each strip (`cover`), 0.6 um between bars and 0.2 um back from the straps: 33 fF on a lone CG nMOS, with the metal1 straps below.
 - **CS gate-to-drain wiring of 18 fF, multiplied by the CS gain onto rf_in.** Short fingers put five times as many strip ends beside the gate wiring. The CS drain now lies in a middle bar between two source bars, with metal1 on the middle 30% of its strips, and every gate strap is metal1 alone: 9.5 fF on gate_csn and 11.2 fF on gate_csp. Half-length source strips were not used, because local interconnect alone along half a strip would degenerate the CS gm by a few percent.
 - **More capacitance on rf_in.** The stacked MIMs' metal3 plates face the substrate from rf_in (about 60 fF), four times as many CG gate pads and their straps lie over the wells on rf_in (71 fF to vb_cgn and vb_cgp against 25 fF), and the CG wells grew with the pad rows. Part of it is offset by the CG drains (52 fF to rf_in against 98 fF), and the rf_in spine now reaches only 12 um into each MIM row. S11 at ss_hot reads -7.24 dB against -7.61 dB.
@@ -114,6 +114,85 @@ The extraction puts 837 fF on rf_in against 782 fF before, and the core alone lo
 - **CS gates still at 60 and 67 fF to the rails, against 30 fF.** Scratch extractions of variants show where the rest lies on gate_csn. About 18 fF is coupling to the CS device's own source strips, bars and diffusion (21 fF on gate_csp). It does not change with the width of the metal3 source straps, and moving the source bars 0.11 um farther from the gate straps took only 1 to 1.5 fF. The pads, their poly rows and straps take most of what remains, and the MIM's metal4 plate beyond its metal3 plate takes 6 fF (10 fF on gate_csp). The feeds take about 6 fF. A lower figure needs a different finger plan, not different wiring.
 - **rf_in still at 218 fF to vss, vdd, vb_cgn and vb_cgp, against 150 fF.** Only the CG straps were changed for it. By the extraction's area figures, the stacked MIMs' metal3 plates give about 60 fF to vss, the CG pMOS n-well (355 um2) about 37 fF to vss and the CG nMOS p-well over its deep n-well (205 um2) about 25 fF to vdd. The device and MIM sizes fix these, and no variant was extracted for them.
 - **Sleep switch via1 read 1.5 times their rating.** The current record gave each bar the device's whole current, where a 10 um finger has two bars of each net. Each bar takes its share.
+
+## Bias for the redrawn core
+
+The core's signal-path devices moved from 10 um fingers to 2 and 2.5 um ones, which fall in another bin of the kit's models. Figures below come from `signoff sim signoff/ditan.toml balance --corner C --samples 0` with the schematic core at the new finger counts (`--schematic`), and from the same bench on the extracted core of commit 0229cc8.
+
+- **CS replicas in other bins than the core.** The CS nMOS replica was one 4 um finger and the CS pMOS replica one 5.4 um finger, against the core's 10 um fingers, and the CG replicas had 10 um fingers. Every replica now has the core's finger width: the CS nMOS replica two 2 um fingers (still a fiftieth), the CS pMOS replica two 2.5 um fingers (a fifty-fourth, with its sink and shift source scaled by 50/54), and the CG replicas 2.5 um fingers. With the replicas matched the CS nMOS current fell 9% at tt (3184 to 2906 uA), because the 4 um replica had been copying high.
+- **CS nMOS current moved against the CG current over the corners.** With the matched replica the ratio of CS nMOS to CG current ran from 3.37 at ss_cold to 3.99 at ff_hot, against 3.71 to 3.87 on the first core, and the extracted imbalance read -0.91 dB at ff_hot without mismatch and 1.89 dB at the worst of 30 samples. The replica's drain-to-gate divider took 14 uA of the source's 80 uA, and its share fell from 31% at ss_cold to 11% at ff_hot. The divider now runs at half its current (both resistors twice as long), and the source is back at 324 um, so the CS nMOS keeps its tt current.
+- **Imbalance still off centre after the divider change** (extracted, no mismatch: tt +0.35, ss_cold +0.10, ss_hot -0.12, ff_hot -0.79 dB with the source at 292 um). Less CS nMOS current moves every corner by only +0.12 dB for 5% of current and costs NF. A fourteenth R_CS unit on the nMOS side lowers that drain's gain by 7% and moves every corner by about +0.23 dB (tt +0.48, ss_cold +0.30, ss_hot -0.02, ff_hot -0.66 dB), at 0.004 dB of NF at ss_hot. It also makes the CS nMOS drain faster, which costs 0.45 degrees of phase.
+- **The imbalance has a strong temperature slope in the fast corner.** On the extracted core the nominal imbalance is +0.82 dB at ff, -40 C, 1.98 V, low resistors and -0.79 dB at ff_hot (-0.97 dB at 1.62 V). The first circuit's schematic had the same slope, +0.67 to -0.32 dB. The locked corners and the skewed crossings hold it; ff at -40 C is not a locked corner and is not in the crossing list.
+- **The extracted core's mismatch draws move with its device count.** The extraction gives every finger its own device, so the order of the mismatch draws changes whenever a device is added to the core. The worst of the 30 fixed-seed samples moved by up to 0.3 dB of imbalance and 0.3 degrees of phase between layouts with the same nominal figures. Each row was judged with the margin that this leaves.
+
+## Phase balance
+
+The CG drains sit behind 450 to 560 ohm and lag the CS drains. The redraw took the CG drain wiring from 94 and 112 fF to 62 and 76 fF (Core layout), which left a phase error of 6.9 degrees at ss_hot without a trim (extracted, no mismatch), against about 10 degrees on the first drawing. The rest is trimmed by MOS capacitance on the CS side, which costs NF because the CG noise null wants the CS path to lead.
+
+A study on the extracted netlist (the trim devices' widths edited in a copy, `signoff sim` on a scratch configuration, ss_hot, no mismatch) showed that the capacitance buys more phase for its NF on the CS nMOS drain than on the CS pMOS drain:
+
+| trim | NF dB | phase error deg |
+|---|---|---|
+| 0.1 pF on each CS drain | 4.958 | 4.51 |
+| 0.2 pF on the CS nMOS drain | 4.958 | 4.00 |
+| 0.2 pF on the CS pMOS drain | 4.966 | 4.78 |
+
+The trim is therefore one nMOS capacitor on the CS nMOS drain (gate on d_csn, source, drain and body on vss, L 1 um). Three sizes were drawn and run on the whole circuit (`signoff sim signoff/ditan.toml gate_noise noise --corner ss_hot` and `balance --corner tt,ss_hot --samples 30`, extracted core):
+
+| attempt | NF dB | NF with gate resistance dB | phase error, worst of 30 at ss_hot | at tt |
+|---|---|---|---|---|
+| 1: 0.1 pF on each CS drain (the drawing of commit 2bc5dd6 with the fourteenth R_CS unit) | 4.958 | 5.002 | 4.99 deg | 4.69 deg |
+| 2: 0.18 pF on the CS nMOS drain | 4.942 | 4.986 | 5.25 deg | 4.87 deg |
+| 3: 0.15 pF on the CS nMOS drain (kept, commit 0229cc8) | 4.933 | 4.978 | 5.72 deg | 5.28 deg |
+| 0.1 pF on the CS nMOS drain | 4.919 | 4.963 | 6.52 deg | 5.97 deg |
+
+The first attempt meets the phase row but puts the noise figure with gate resistance over 5 dB at ss_hot, and every trim that meets the phase row at ss_hot over the samples leaves that noise row within 0.01 dB of its limit. The noise rows come first, so the trim stays at 0.15 pF and the phase row stays in `signoff/pending` with its best figure. The band's worst phase error, at 860 MHz, is 5.9 to 7.4 degrees at tt over 200 samples (`make mismatch`).
+
+## Noise with every effect counted
+
+The gate-noise bench inserts each drawn finger's resistance and its gate wiring from `build/layout/ditan_core.gates`. It was checked once against Magic's RC extraction of the drawn core (`signoff sim benches/corners/rc_check.toml noise --corner ss_hot` on commit 4224d8f). The RC netlist was then copied with every resistor shorted except those of chosen nets, and each copy ran the noise bench on a scratch configuration:
+
+| netlist | NF at ss_hot dB | over C-only |
+|---|---|---|
+| C-only extraction | 4.933 | |
+| RC, every resistor shorted | 4.933 | 0 |
+| RC, gate nets only (gate_csn, gate_csp, vb_cgn, vb_cgp) | 4.986 | +0.053 |
+| gate-noise bench | 4.978 | +0.045 |
+| RC, vss only | 5.174 | +0.241 |
+| RC, rf_in only | 5.023 | +0.090 |
+| RC, vdd only | 5.009 | +0.076 |
+| RC, every resistor | 5.380 | +0.447 |
+
+On the gate nets the two agree within 0.008 dB. Magic places each finger's gate terminal at mid-finger, so for a finger contacted at both ends it reads the poly as R_sheet W / (4 L), three times the distributed value that the bench takes, which explains the small excess. The rest of the RC figure comes from nets that the bench does not cover:
+
+- The CS nMOS sources reach the vss port through 3.0 ohm on average, and 2.97 ohm of it is common to every finger. The RC netlist takes one of the rail's five vss pins as the port, and the CS nMOS current runs along the rail to it. With the vss label at the CS nMOS alone (a scratch layout), the same run read 5.27 dB, and the sources' own path was 0.95 ohm (+0.13 dB).
+- The input spine puts 2.7 to 4.1 ohm between the rf_in pin and the CG nMOS sources, and 4.8 ohm on average to the CG pMOS sources.
+- The CS pMOS sources reach the vdd port through 4.4 ohm on average.
+
+So with every resistance counted the noise figure at ss_hot is 5.27 to 5.38 dB, over the specification's 5 dB. The locked noise row and the gate-noise row hold only because the sign-off extraction is C-only and the bench counts the gate nets alone. `signoff/pending` lists this. The next layout pass needs wider, more parallel source straps on both CS devices with a supply pin at each, and the input pin at the middle of the spine.
+
+## Current paths
+
+`signoff sim signoff/ditan.toml em --corner ff_hot` on commit 4224d8f simulates ditan_analog awake with the extracted core, sums the drain currents of the fingers of each branch (CG stack 1.42 mA, CS nMOS 5.71 mA, CS pMOS 3.02 mA), and holds each of the 567 drawn elements of `build/layout/ditan_core.em` to the tech LEF's 90 C rating times 0.55. The worst ratio of rated to actual current is 1.31. The closest elements of each kind:
+
+| path | layer | elements | current mA | rating mA | ratio |
+|---|---|---|---|---|---|
+| CS nMOS drain track, each half | met3 | 2 | 5.71 | 7.48 | 1.31 |
+| CS pMOS sleep switch drain landing and track via | via3 | 2 | 3.02 | 3.96 | 1.31 |
+| CS pMOS sleep switch source straps | met3 | 2 | 1.51 | 2.06 | 1.36 |
+| CS nMOS drain landings | via2 | 10 | 0.57 | 0.79 | 1.39 |
+| CS nMOS sleep switch drain landings and track vias | via3 | 6 | 1.90 | 2.64 | 1.39 |
+| CS nMOS drain bars | via | 2 | 2.86 | 3.99 | 1.40 |
+| CG source landings at the rf_in spine | via2, via3 | 8 | 0.71 | 1.06 | 1.49 |
+| rail_csn track, each half | met3 | 2 | 5.71 | 8.98 | 1.57 |
+| CS pMOS drain landings | via2 | 6 | 0.50 | 0.79 | 1.57 |
+| CG source bars | met2 | 4 | 0.71 | 1.16 | 1.62 |
+| CG sleep switch and CG load vdd tie track vias | via3 | 2 | 1.42 | 2.38 | 1.67 |
+| CS nMOS source landings | via2 | 20 | 0.24 | 0.53 | 2.22 |
+| CG drain landings and track vias | via2, via3 | 12 | 0.36 to 0.71 | 0.79 to 1.58 | 2.23 |
+| CS pMOS source straps | met3 | 4 | 2.18 | 5.24 | 2.40 |
+
+The load resistors' own current density and the local interconnect inside the generators' cells are not in the record, and the tech LEF gives no rating for local interconnect.
 
 ## Control nets
 
@@ -226,12 +305,15 @@ The cases that failed once, on the first circuit or on the way, are rows of `sig
 
 ### Mismatch
 
-`make mismatch` runs 200 fixed-seed samples of the balance bench at tt and ss_cold on the extracted core, and reads the signed imbalance (out_p over out_n in dB). Both corners are under 1.5 dB at the mean plus three sigma.
+`make mismatch` runs 200 fixed-seed samples of the balance bench at tt and ss_cold and at fs, 105 C, 1.62 V, low resistors, on the extracted core, and reads the signed imbalance (out_p over out_n in dB). On the redrawn core (commit 4224d8f) every corner is under 1.5 dB at the mean plus three sigma.
 
 | corner | samples | mean dB | sigma dB | worst dB | abs(mean) + 3 sigma dB |
 |---|---|---|---|---|---|
-| tt | 200 | 0.178 | 0.188 | 0.707 | 0.743 |
-| ss_cold | 200 | -0.149 | 0.375 | -1.008 | 1.273 |
+| tt | 200 | 0.423 | 0.175 | 0.896 | 0.948 |
+| ss_cold | 200 | 0.257 | 0.353 | 1.221 | 1.316 |
+| fs, 105 C, 1.62 V, low R | 200 | -0.926 | 0.138 | -1.317 | 1.339 |
+
+On the core drawn with 10 um fingers the same target read 0.178 and -0.149 dB of mean and 0.188 and 0.375 dB of sigma at tt and ss_cold. The same runs give the phase error: 4.22 to 5.28 degrees at tt, 3.88 to 5.37 degrees at ss_cold (12 of 200 samples over 5 degrees) and 4.13 to 5.03 degrees at the skewed corner.
 
 ### Noise breakdown
 
