@@ -303,6 +303,34 @@ The whole circuit wakes within 802 ns with its gain within 0.71 dB at every cros
 
 The cases that failed once, on the first circuit or on the way, are rows of `signoff/ditan_crossings.toml`: NF at ff, 105 C, 1.62 V, low resistors (5.31 dB on the first circuit); power at tt with low resistors (22.4 mW); headroom at ss, 1.62 V, low resistors, cold and hot (2 mV and -32 mV on the follower-level source); the whole-circuit gain with vccd above vdd, cold (no settled gain after a 5 ns gap with the first start-up); and the output levels at ready with vdd above vccd, cold (119 mV and 78 mV on the first circuit). On the first circuit the sleep current stayed under 1.4 uA at every crossing and the start-up settled within 46 ns.
 
+#### Skewed process
+
+The redrawn core (commit 4224d8f) ran at sf and fs (in the kit's naming sf is fast nMOS with slow pMOS) at 1.62 V, hot and cold, with both resistor corners: `make crossings CROSSING_CORNERS=...` with the eight skewed corners, in two parts (`signoff sim benches/corners/crossings.toml gain match noise gate_noise balance stability headroom startup` and `... power sleep supply wake`). The imbalance and phase are nominal at 500 MHz; NF with gate R is the gate-noise bench. The twelve crossings above were recorded on the core drawn with 10 um fingers and have not been rerun on the redrawn core, except for the rows of `signoff/ditan_crossings.toml`.
+
+| crossing | gain dB | NF dB | NF with gate R dB | S11 dB | imbalance dB | phase deg | mu | headroom mV | start-up ns | sleep uA | power mW | ripple dB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fs, -40 C, 1.62 V, high R | 15.75 | 3.17 | 3.21 | -8.48 | 0.74 | 4.70 | 1.52 | 58.5 | 68.6 | 0.15 | 10.39 | -166 |
+| fs, -40 C, 1.62 V, low R | 15.66 | 3.09 | 3.14 | -10.15 | 0.96 | 3.92 | 1.68 | 49.8 | 73.0 | 0.15 | 14.82 | -162 |
+| fs, 105 C, 1.62 V, high R | 15.51 | 4.71 | 4.76 | -7.05 | -0.57 | 4.27 | 1.46 | 38.6 | 82.4 | 3.16 | 15.61 | -160 |
+| fs, 105 C, 1.62 V, low R | 15.01 | 4.60 | 4.65 | -7.98 | -0.89 | 4.49 | 1.58 | -30.8 | 82.7 | 3.21 | 21.88 | -152 |
+| sf, -40 C, 1.62 V, high R | 15.24 | 3.32 | 3.36 | -7.89 | -0.15 | 4.72 | 1.46 | 94.5 | 101.3 | 0.15 | 9.28 | -168 |
+| sf, -40 C, 1.62 V, low R | 15.29 | 3.21 | 3.25 | -9.90 | 0.29 | 3.76 | 1.61 | 49.4 | 97.2 | 0.15 | 13.35 | -165 |
+| sf, 105 C, 1.62 V, high R | 15.42 | 4.91 | 4.95 | -7.43 | -0.18 | 5.06 | 1.42 | 77.5 | 99.7 | 0.24 | 14.21 | -161 |
+| sf, 105 C, 1.62 V, low R | 15.31 | 4.72 | 4.77 | -8.92 | -0.09 | 3.96 | 1.55 | 74.5 | 92.0 | 0.24 | 20.59 | -155 |
+
+| crossing | ready ns | gain dB | gain error at ready dB | common mode at ready mV | differential at ready mV |
+|---|---|---|---|---|---|
+| fs, -40 C, 1.62 V, high R | 921.2 | 16.27 | 0.24 | 8.8 | 3.7 |
+| fs, -40 C, 1.62 V, low R | 921.2 | 15.96 | 0.06 | 3.3 | 3.8 |
+| fs, 105 C, 1.62 V, high R | 921.2 | 16.08 | 0.11 | 7.5 | 5.0 |
+| fs, 105 C, 1.62 V, low R | 921.2 | 15.38 | 0.05 | 2.8 | 4.2 |
+| sf, -40 C, 1.62 V, high R | 921.2 | 15.80 | 0.12 | 10.8 | 3.9 |
+| sf, -40 C, 1.62 V, low R | 921.2 | 15.60 | 0.05 | 3.4 | 2.5 |
+| sf, 105 C, 1.62 V, high R | 921.0 | 16.06 | 0.10 | 6.8 | 3.0 |
+| sf, 105 C, 1.62 V, low R | 921.0 | 15.66 | 0.05 | 2.5 | 2.9 |
+
+Every row of the specification holds at the skewed crossings. The cases within 0.3 dB of a limit became rows of `signoff/ditan_crossings.toml`: NF at sf and fs, 105 C, high resistors (4.91 and 4.71 dB, and 4.95 and 4.76 dB with gate resistance), S11 at fs, 105 C, high resistors (-7.05 dB), and the imbalance over 30 samples at fs, -40 C, both resistor corners, and fs, 105 C, low resistors (worst of 30 samples 1.29, 1.36 and 1.26 dB, `signoff sim benches/corners/crossings.toml balance --samples 30`). The headroom aim of 50 mV is missed at four of them: the CG pMOS keeps -31 mV at fs, 105 C, low resistors (it is at the edge of triode there, and gain, NF, S11 and imbalance still hold), and the CG top source keeps 39 to 50 mV at the others. These stay listed in `signoff/pending`. The phase error reaches 5.06 degrees at sf, 105 C, high resistors.
+
 ### Mismatch
 
 `make mismatch` runs 200 fixed-seed samples of the balance bench at tt and ss_cold and at fs, 105 C, 1.62 V, low resistors, on the extracted core, and reads the signed imbalance (out_p over out_n in dB). On the redrawn core (commit 4224d8f) every corner is under 1.5 dB at the mean plus three sigma.
