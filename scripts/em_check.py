@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from netlist_fingers import BenchError, find_fingers, logical_lines, number, subcircuit_span
+from netlist_fingers import BenchError, cpu_report, find_fingers, logical_lines, number, subcircuit_span
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "ditan_core.gds")
@@ -306,6 +306,7 @@ def main():
     for branch in BRANCHES:
         print(f"i_{branch}_ma = {currents[branch]:.4f}")
     print(f"em_paths = {len(rows)}")
+    print(cpu_report())
     return 0
 
 

@@ -3,7 +3,7 @@ import re
 import subprocess
 import sys
 
-from netlist_fingers import BenchError, find_fingers, logical_lines, number, subcircuit_span, whole
+from netlist_fingers import BenchError, cpu_report, find_fingers, logical_lines, number, subcircuit_span, whole
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GATES = os.path.join(ROOT, "build", "layout", "ditan_core.gates")
@@ -314,6 +314,7 @@ def main():
         print(f"rg_{device}_ohm = {value:.3f}")
     print(f"rg_budget_ratio = {max(ohms[device] / BUDGET_OHMS[device] for device in ohms):.3f}")
     print(f"fingers_inserted = {resistors}")
+    print(cpu_report())
     return 0
 
 

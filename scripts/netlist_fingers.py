@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -116,3 +117,13 @@ def find_fingers(lines, span, model, gate, drain):
         if instance.nodes[1] == gate and drain in diffusion:
             found.append((index, instance))
     return found
+
+
+# CPU TIME
+
+def cpu_report():
+    """The bench's own CPU time with its children's, in the form the CPU-time report reads."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return f"CPU time of the bench: {seconds:.1f} s"

@@ -45,3 +45,10 @@ def test_sleep_bench_reports_both_runs():
     assert runs[0] < times[0] < runs[1] < times[1]
     seconds = [float(bench_times.ANALYSIS_TIME.match(lines[index]).group(1)) for index in times]
     assert bench_times.run_seconds(output) == pytest.approx(sum(seconds))
+
+
+def test_finger_benches_report_their_cpu_time_in_the_form_read():
+    from netlist_fingers import cpu_report
+    line = cpu_report()
+    assert bench_times.command_seconds(line) >= 0.0
+    assert line.startswith("CPU time of the bench: ") and line.endswith(" s")
