@@ -23,40 +23,51 @@ The amplifier uses complementary noise cancelling. An nMOS common-gate (CG) devi
 
 ## Results
 
-Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, and every bench simulates its C-only extraction in place of its schematic. The sequencer runs as its synthesised netlist on the kit cells' transistors in the whole-circuit benches, and as RTL and gate netlist in Icarus in its own benches. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit b5ead4b (2026-12-23), with the worst corner and the typical value. `doc/datasheet.md` has every row at every corner, generated from the same run.
+Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, with every signal-path device in fingers of 2 or 2.5 um contacted at both ends, and every bench simulates its C-only extraction in place of its schematic. The sequencer runs as its synthesised netlist on the kit cells' transistors in the whole-circuit benches, and as RTL and gate netlist in Icarus in its own benches. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 1692109 (2026-12-24), with the worst corner and the typical value. `doc/datasheet.md` has every row at every corner, generated from the same run.
+
+The noise figure rows say whether the gate resistance is counted. The kit's MOS models carry none and the sign-off extraction is C-only, so the `noise_figure` row leaves it out, and the `gate_noise` bench puts the drawn fingers' and gate wiring's resistance back (the followers from their planned fingers, 2 ohm). Neither counts the resistance of the source, supply and input wiring, which Magic's RC extraction puts at a further 0.3 to 0.4 dB at ss_hot (design notes, Noise with every effect counted).
 
 | Row | Limit | Worst (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
-| Gain, rf_in to out_p - out_n, 50 to 860 MHz | >= 12 dB | 15.44 dB (ss_cold) | 16.52 dB | extracted core | met |
-| Noise figure, 100 to 860 MHz, source at 290 K | <= 5 dB | 4.79 dB (ss_hot) | 3.65 dB | extracted core | met |
-| S11, 50 to 860 MHz | <= -7 dB | -7.61 dB (ss_hot) | -9.56 dB | extracted core | met |
-| Output imbalance at 500 MHz, 30 mismatch samples | <= 1.5 dB | 0.75 dB (ss_hot) | 0.44 dB | extracted core | met |
-| Active power | <= 22 mW | 21.90 mW (tt, low resistors, crossing row) | 17.88 mW | extracted core | met |
-| Sleep current, both supplies, clock running, by en and by rst_n | <= 5 uA | 1.61 uA (ff_hot) | 0.17 uA | extracted core | met |
-| Input 1 dB compression at 500 MHz (stretch) | >= -12 dBm | | -8.18 dBm | extracted core | met |
+| Gain, rf_in to out_p - out_n, 50 to 860 MHz | >= 12 dB | 14.91 dB (ss_cold) | 16.36 dB | extracted core | met |
+| Noise figure, 100 to 860 MHz, source at 290 K, gate resistance not counted | <= 5 dB | 4.93 dB (ss_hot) | 3.72 dB | extracted core | met |
+| Noise figure with the drawn gate resistance (own row) | <= 5 dB | 4.98 dB (ss_hot) | 3.77 dB | extracted core and finger record | met |
+| Gate resistance against its budget, worst device (own row) | <= 1 | 0.999 (the followers' planned 2 ohm) | | finger record | met |
+| S11, 50 to 860 MHz | <= -7 dB | -7.39 dB (ss_hot) | -9.30 dB | extracted core | met |
+| Output imbalance at 500 MHz, 30 mismatch samples | <= 1.5 dB | 1.38 dB (ff_hot) | 0.75 dB | extracted core | met |
+| Phase error of out_p - out_n at 500 MHz, 30 samples (own row) | <= 5 deg | 5.72 deg (ss_hot) | 5.28 deg | extracted core | pending |
+| Current density, worst ratio of rating at 105 C to current, ff_hot (own row) | >= 1 | 1.31 | | extracted core and drawn GDS | met |
+| Active power | <= 22 mW | 21.95 mW (tt, low resistors, crossing row) | 17.92 mW | extracted core | met |
+| Sleep current, both supplies, clock running, by en and by rst_n | <= 5 uA | 1.59 uA (ff_hot) | 0.17 uA | extracted core | met |
+| Input 1 dB compression at 500 MHz (stretch) | >= -12 dBm | | -8.16 dBm | extracted core | met |
 | Bias start-up settling, gaps of 2, 5 and 40 ns included | <= 500 ns | 91.5 ns (ss_hot) | 71.0 ns | schematic (bias alone) | met |
 | Reference current after start-up | >= 10 uA | 32.2 uA (ss_cold) | 49.1 uA | schematic (bias alone) | met |
-| Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.42 (ss_hot) | 1.57 | extracted core | met |
-| Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 16.12 dB (ss_cold) | 16.99 dB | extracted core | met |
+| Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.42 (ss_hot) | 1.56 | extracted core | met |
+| Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 15.52 dB (ss_cold) | 16.76 dB | extracted core | met |
 | en rising to ready rising | <= 1000 ns | 921.6 ns (ss_cold) | 920.8 ns | extracted core | met |
-| Gain at ready against its settled value | <= 1 dB | 0.14 dB (ss_cold) | 0.04 dB | extracted core | met |
-| Model gain at 500 MHz against the transistors | <= 0.5 dB | 0.038 dB (ff_hot) | 0.028 dB | model and extracted core | met |
+| Gain at ready against its settled value | <= 1 dB | 0.24 dB (ss_cold) | 0.05 dB | extracted core | met |
+| Model gain at 500 MHz against the transistors | <= 0.5 dB | 0.039 dB (ff_hot) | 0.028 dB | model and extracted core | met |
 | Sequencer self-checking bench failures | 0 | | 0 | RTL in Icarus | met |
 | Sequencer unknown outputs after reset | 0 | | 0 | RTL and gate netlist in Icarus | met |
 | Sequencer setup slack, slow and fast, 5% derate | >= 0 ns | 3.144 ns | | routed sequencer (OpenROAD) | met |
 | Sequencer hold slack, slow and fast, 5% derate | >= 0 ns | 0.209 ns | | routed sequencer (OpenROAD) | met |
 | Sequencer routing and antenna violations | 0 | 0 | | routed sequencer (OpenROAD) | met |
-| Gain with bias_en held low (own row) | <= -20 dB | | -35.2 dB | extracted core | met |
-| vccd to output transfer, 25 to 100 MHz (own row) | <= -50 dB | -157.6 dB (ss_hot) | -166.6 dB | extracted core | met |
-| Output common mode at ready against settled (own row) | <= 20 mV | 4.53 mV (ss_cold) | 1.46 mV | extracted core | met |
-| Differential output at ready against settled (own row) | <= 10 mV | 1.30 mV (ss_hot) | 1.07 mV | extracted core | met |
-| Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 75.7 mV (ff_hot) | 162.9 mV | extracted core | met |
-| Core input capacitance asleep (`signoff/ditan_core.toml`) | <= 2 pF | 1.45 pF (ss_cold) | | extracted core | met |
-| Core area (`signoff/ditan_core.toml`) | goal 60,000 um2 | 37,680 um2 | | drawn core | met |
+| Gain with bias_en held low (own row) | <= -20 dB | | -34.9 dB | extracted core | met |
+| vccd to output transfer, 25 to 100 MHz (own row) | <= -50 dB | -157.8 dB (ss_hot) | -165.9 dB | extracted core | met |
+| Output common mode at ready against settled (own row) | <= 20 mV | 9.27 mV (ss_cold) | 5.27 mV | extracted core | met |
+| Differential output at ready against settled (own row) | <= 10 mV | 4.19 mV (tt) | 4.19 mV | extracted core | met |
+| Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 71.1 mV (ff_hot) | 153.2 mV | extracted core | met |
+| Core input capacitance asleep (`signoff/ditan_core.toml`) | <= 2 pF | 1.45 pF (ss_cold) | 1.35 pF | extracted core | met |
+| Core area (`signoff/ditan_core.toml`) | goal 60,000 um2 | 46,142 um2 | | drawn core | met |
 
-`signoff/ditan_crossings.toml` holds the crossings where a case once failed: NF at ff, 105 C, 1.62 V, low resistors (4.68 dB); power at tt with low resistors (21.90 mW); headroom at ss, 1.62 V, low resistors, cold and hot (50.8 and 82.8 mV); and the whole circuit with vdd and vccd apart when cold (gain 16.12 dB, output levels at ready 5.0 and 1.1 mV). All three configurations end in SIGNOFF PASS, and the four planted faults (core circuit, buffer circuit that moves a model figure, core layout, sequencer logic) are caught. The crossing table, the 200-sample mismatch record, the noise breakdowns and the device-voltage record are in `doc/design_notes.md`.
+`signoff/ditan_crossings.toml` holds the crossings where a case once failed or came within 0.3 dB of a limit: NF at ff, 105 C, 1.62 V, low resistors (4.60 dB, 4.65 dB with gate resistance); power at tt with low resistors (21.95 mW); headroom at ss, 1.62 V, low resistors, cold and hot (61.5 and 75.0 mV); the whole circuit with vdd and vccd apart when cold (gain 15.52 dB, output levels at ready 4.5 and 6.0 mV); and at the skewed process corners at 1.62 V (sf is fast nMOS with slow pMOS), NF at sf and fs, 105 C, high resistors (4.91 and 4.71 dB, 4.95 and 4.76 dB with gate resistance), S11 at fs, 105 C, high resistors (-7.05 dB) and the imbalance over 30 samples at fs, -40 C, both resistor corners, and fs, 105 C, low resistors (1.36 dB worst). `ditan` ends in SIGNOFF OPEN, with only the phase row failing and listed, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The five planted faults (core circuit, buffer circuit that moves a model figure, core layout well, CS nMOS fingers contacted at one end, sequencer logic) are caught. The crossing tables, the phase study, the RC cross-check, the current-path table, the mismatch record and the noise and device-voltage records are in `doc/design_notes.md`.
 
-`signoff/pending` holds two open items, the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages`) and the shared plan's stale sequencer figures (counts 2, 12 and 18 and ready at 800 to 840 ns, against 11, 19 and 20 cycles and about 921 ns in the design). `make check` prints that list after the sign-off runs.
+`signoff/pending` holds four open items, and `make check` prints that list after the sign-off runs:
+
+- the phase row (5.72 degrees at ss_hot over the samples, three recorded attempts), because every trim that meets it puts the noise figure with gate resistance at its limit;
+- the noise figure with every wiring resistance counted (5.27 to 5.38 dB at ss_hot with Magic's RC extraction);
+- the headroom at the skewed crossings (the CG pMOS at -31 mV at fs, 105 C, 1.62 V, low resistors, where the rows still hold);
+- the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages`).
 
 ## Sign-off
 
@@ -65,7 +76,8 @@ The project needs the `signoff` command, which is installed on the machine and t
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, maps it to the kit's cell subcircuits in `build/`, and runs the wake bench at tt |
-| `make layout` | draws the core with Magic into `build/layout/ditan_core.gds` |
+| `make layout` | draws the core with Magic into `build/layout/ditan_core.gds`, with the finger record `ditan_core.gates` and the current-path record `ditan_core.em` beside it |
+| `make gate-noise`, `make em` | the noise figure with the drawn gate resistance at ss_hot, and the current density of the drawn paths at ff_hot |
 | `make test` | tests of the measures, the post-processing, the netlist mapper, the model bench, the flow figures and the datasheet scripts (pytest, with ngspice and Icarus) |
 | `make sequencer-bench`, `make sequencer-reset`, `make sequencer-flow` | the sequencer's self-checking bench, its reset test, and the OpenROAD flow on sky130hd |
 | `make model` | the model bench at tt: block runs, the model in Icarus, and the transistors beside it |
@@ -77,23 +89,26 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 
 ## CI time
 
-`.ci/run` on a clean clone of commit b5ead4b, with an empty HOME and the shared lock beside it, passed on 8 cores in 912 s of wall time and 53.1 CPU-minutes of user time (synthesis, layout, flow and tests included): 156 tests passed, and `ditan`, `ditan_core` and `ditan_crossings` each ended in SIGNOFF PASS. The CPU time of the main benches, summed over their runs, from the same run (ngspice analysis time for decks, the time that a command bench reports for its own steps):
+`.ci/run` on a clean clone of commit 1692109, with an empty HOME and the shared lock beside it, passed on 8 cores in 1083 s of wall time (18 minutes) and 68.8 CPU-minutes of user and system time (synthesis, layout, flow and tests included): 262 tests passed, `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The CPU time of the main benches, summed over their runs, from the same run (ngspice analysis time for decks, the time that a command bench reports for its own steps):
 
 | Configuration | Bench | Runs | CPU s |
 |---|---|---|---|
-| ditan | wake | 4 | 1488.3 |
-| ditan | startup | 4 | 191.2 |
-| ditan | model | 4 | 163.4 |
-| ditan | sequencer_flow | 1 | 86.1 |
-| ditan | power | 1 | 68.1 |
-| ditan | compression | 1 | 61.3 |
-| ditan | sleep | 4 | 47.1 |
-| ditan | all 166 runs | 166 | 2112.8 |
-| ditan_crossings | wake | 2 | 738.3 |
-| ditan_crossings | all | 6 | 801.4 |
-| ditan_core | core_input | 4 | 0.1 |
+| ditan | wake | 4 | 1677.5 |
+| ditan | startup | 4 | 201.9 |
+| ditan | sleep | 4 | 168.5 |
+| ditan | model | 4 | 168.0 |
+| ditan | compression | 1 | 160.7 |
+| ditan | power | 1 | 91.4 |
+| ditan | sequencer_flow | 1 | 77.2 |
+| ditan | balance | 120 | 29.9 |
+| ditan | gate_noise | 4 | 18.5 |
+| ditan | em | 1 | 2.1 |
+| ditan | all 171 runs | 171 | 2602.0 |
+| ditan_crossings | wake | 2 | 836.2 |
+| ditan_crossings | all | 102 | 953.3 |
+| ditan_core | core_input | 4 | 0.2 |
 
-The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. The wake deck now takes about 6 CPU-minutes a corner, over the plan's 4, because the start pulse and the later ready lengthen its transient. Later commits change only documents and the CPU-time report, which since counts the command benches.
+The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run, and the fault reruns. The sleep bench now counts both of its runs. The wake deck takes about 7 CPU-minutes a corner, over the plan's 4. Later commits change only documents.
 
 ## Ports
 
@@ -114,15 +129,15 @@ The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run. Th
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `ditan_core`, `ditan_buffer`, `ditan_bias`, `ditan_startup`, `ditan_control` (control nets re-buffered on vdd), `ditan_wake` (X pull-down during the start pulse), and the two levels `ditan_analog` and `ditan` |
-| `layout/` | the Magic script that draws `ditan_core` on the kit's generators (`make layout`, GDS in `build/layout/`, never committed) and the KLayout script that renders `doc/ditan_core.png` (`make layout-png`) |
+| `layout/` | the Magic script that draws `ditan_core` on the kit's generators (`make layout`, GDS in `build/layout/`, never committed), the painting, via and device procedures that it sources (`paint.tcl`), and the KLayout script that renders `doc/ditan_core.png` (`make layout-png`) |
 | `rtl/ditan_sequencer.sv` | the wake-up sequencer |
 | `tb/` | the sequencer's self-checking testbench, its reset test and the script that runs them in Icarus |
 | `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `model/` | the real-number model `ditan_model.sv` and its testbenches |
-| `scripts/` | the sequencer's synthesis script, the netlist mapper, the model bench, the flow figures, the bench CPU-time report, the datasheet plots and tables, the noise breakdown, the mismatch summary and the device-voltage report |
-| `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, Python post-processing in `benches/post/`, and in `benches/corners/` the configurations that `make crossings` and `make device-voltages` run outside CI |
+| `scripts/` | the sequencer's synthesis script, the netlist mapper, the model bench, the gate-noise and current-density benches with their shared finger finder, the flow figures, the bench CPU-time report, the datasheet plots and tables, the noise breakdown, the mismatch summary and the device-voltage report |
+| `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, Python post-processing in `benches/post/`, the followers' planned fingers in `benches/gate_noise/`, and in `benches/corners/` the configurations that `make crossings`, `make mismatch`, `make rc-check` and `make device-voltages` run outside CI |
 | `signoff/` | the configurations (`ditan.toml` for the whole design, `ditan_core.toml` for the drawn core, `ditan_crossings.toml` for the crossings that once failed), the locked limits and the pending list |
 | `tests/` | unit tests of the scripts, known-answer decks in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its curves (made by `scripts/plots.py` and `scripts/datasheet_table.py` from a named sign-off run), the review table, the design notes with the crossing, mismatch, noise and device-voltage records, and the picture of the drawn core |
 
-Targets outside CI: `make crossings`, `make mismatch`, `make noise-breakdown CORNER=ss_hot` and `make device-voltages`.
+Targets outside CI: `make crossings` (`CROSSING_CORNERS=...` narrows it), `make mismatch`, `make rc-check`, `make noise-breakdown CORNER=ss_hot` and `make device-voltages`.
