@@ -5,7 +5,8 @@ import re
 import subprocess
 import sys
 
-from netlist_fingers import BenchError, cpu_report, find_fingers, logical_lines, number, subcircuit_span
+from bench_common import BenchError, cpu_report, number, signoff_environment
+from netlist_fingers import find_fingers, logical_lines, subcircuit_span
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "ditan_core.gds")
@@ -269,14 +270,10 @@ def load(path, what):
 
 
 def main():
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        pdk = os.environ["PDK_ROOT"]
-    except KeyError as error:
-        print(f"em check: {error.args[0]} is not set", file=sys.stderr)
+    environment = signoff_environment("em check", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"))
+    if environment is None:
         return 2
+    directory, header, netlist, pdk = environment
     try:
         ratings = read_ratings(load(os.path.join(pdk, TECH_LEF), "tech LEF"))
         paths = read_paths(load(RECORD, "current-path record"), os.path.relpath(RECORD, ROOT))

@@ -3,7 +3,8 @@ import re
 import subprocess
 import sys
 
-from netlist_fingers import BenchError, cpu_report, find_fingers, logical_lines, number, subcircuit_span, whole
+from bench_common import BenchError, cpu_report, number, signoff_environment, whole
+from netlist_fingers import find_fingers, logical_lines, subcircuit_span
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GATES = os.path.join(ROOT, "build", "layout", "ditan_core.gates")
@@ -273,14 +274,10 @@ def table(rows):
 
 
 def main():
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        pdk = os.environ["PDK_ROOT"]
-    except KeyError as error:
-        print(f"gate noise: {error.args[0]} is not set", file=sys.stderr)
+    environment = signoff_environment("gate noise", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"))
+    if environment is None:
         return 2
+    directory, header, netlist, pdk = environment
     try:
         with open(os.path.join(pdk, TECH)) as handle:
             sheet, contact = read_tech(handle.read())

@@ -7,6 +7,8 @@ import resource
 import subprocess
 import sys
 
+from bench_common import BenchError, number, signoff_environment
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 MODEL = os.path.join(ROOT, "model", "ditan_model.sv")
@@ -32,21 +34,7 @@ COMPLEX = re.compile(r"^model_complex\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
 ERROR = re.compile(r"^\s*(vvp\s+)?(error|fatal)\b", re.IGNORECASE)
 
 
-class BenchError(Exception):
-    pass
-
-
 # READING
-
-def number(text, name):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise BenchError(f"{name}: {text!r} is not a number") from error
-    if not math.isfinite(value):
-        raise BenchError(f"{name}: {text!r} is not finite")
-    return value
-
 
 def read_values(text, expected):
     """The model_value and model_complex lines of a run, each name once, all expected names present."""
@@ -301,14 +289,11 @@ def report(corner, model, transistor, cpu_seconds):
 
 
 def main():
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    except KeyError as error:
-        print(f"model bench: {error.args[0]} is not set", file=sys.stderr)
+    environment = signoff_environment("model bench", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if environment is None:
         return 2
+    directory, header, netlist = environment
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     bench = Bench(directory, header, netlist)
     try:
         with open(SEQUENCER) as handle:

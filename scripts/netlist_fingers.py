@@ -1,31 +1,8 @@
-import math
 import re
-import resource
+
+from bench_common import BenchError
 
 KIT_PREFIX = "sky130_fd_pr__"
-
-
-class BenchError(Exception):
-    pass
-
-
-# NUMBERS
-
-def number(text, name):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise BenchError(f"{name}: {text!r} is not a number") from error
-    if not math.isfinite(value):
-        raise BenchError(f"{name}: {text!r} is not finite")
-    return value
-
-
-def whole(text, name):
-    value = number(text, name)
-    if value != int(value):
-        raise BenchError(f"{name}: {text!r} is not a whole number")
-    return int(value)
 
 
 # NETLIST
@@ -118,12 +95,3 @@ def find_fingers(lines, span, model, gate, drain):
             found.append((index, instance))
     return found
 
-
-# CPU TIME
-
-def cpu_report():
-    """The bench's own CPU time with its children's, in the form the CPU-time report reads."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    return f"CPU time of the bench: {seconds:.1f} s"

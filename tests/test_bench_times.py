@@ -48,7 +48,7 @@ def test_sleep_bench_reports_both_runs():
 
 
 def test_finger_benches_report_their_cpu_time_in_the_form_read():
-    from netlist_fingers import cpu_report
+    from bench_common import cpu_report
     line = cpu_report()
     assert bench_times.command_seconds(line) >= 0.0
     assert line.startswith("CPU time of the bench: ") and line.endswith(" s")
