@@ -134,7 +134,7 @@ The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run, an
 | `tb/` | the sequencer's self-checking testbench, its reset test and the script that runs them in Icarus |
 | `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `model/` | the real-number model `ditan_model.sv` and its testbenches |
-| `scripts/` | the sequencer's synthesis script, the netlist mapper, the model bench, the gate-noise and current-density benches with their shared finger finder, the flow figures, the bench CPU-time report, the datasheet plots and tables, the noise breakdown, the mismatch summary and the device-voltage report |
+| `scripts/` | the sequencer's synthesis script, the netlist mapper, the model bench, the gate-noise and current-density benches with their shared finger finder and the command benches' common reading (`bench_common.py`), the flow figures, the bench CPU-time report, the datasheet plots and tables, the noise breakdown, the mismatch summary and the device-voltage report |
 | `benches/` | ngspice decks, one a row; the circuit around the DUT in `benches/include/`, the analyses and measures in `benches/measure/`, Python post-processing in `benches/post/`, the followers' planned fingers in `benches/gate_noise/`, and in `benches/corners/` the configurations that `make crossings`, `make mismatch`, `make rc-check` and `make device-voltages` run outside CI |
 | `signoff/` | the configurations (`ditan.toml` for the whole design, `ditan_core.toml` for the drawn core, `ditan_crossings.toml` for the crossings that once failed), the locked limits and the pending list |
 | `tests/` | unit tests of the scripts, known-answer decks in `tests/cases/`, and the planted faults in `tests/faults/` |
