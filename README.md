@@ -23,7 +23,7 @@ The amplifier uses complementary noise cancelling. An nMOS common-gate (CG) devi
 
 ## Results
 
-Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, with every signal-path device in fingers of 2 or 2.5 um contacted at both ends, and every bench simulates its C-only extraction in place of its schematic. The sequencer runs as its synthesised netlist on the kit cells' transistors in the whole-circuit benches, and as RTL and gate netlist in Icarus in its own benches. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 1692109 (2026-12-24), with the worst corner and the typical value. `doc/datasheet.md` has every row at every corner, generated from the same run.
+Every block but the core is simulated from its schematic, with estimated wire loads. The core (`ditan_core`) is drawn, with every signal-path device in fingers of 2 or 2.5 um contacted at both ends, and every bench simulates its C-only extraction in place of its schematic. The sequencer runs as its synthesised netlist on the kit cells' transistors in the whole-circuit benches, and as RTL and gate netlist in Icarus in its own benches. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 56ab0a6 (2026-12-24), with the worst corner and the typical value. `doc/datasheet.md` has every row at every corner, generated from the same run.
 
 The noise figure rows say whether the gate resistance is counted. The kit's MOS models carry none and the sign-off extraction is C-only, so the `noise_figure` row leaves it out, and the `gate_noise` bench puts the drawn fingers' and gate wiring's resistance back (the followers from their planned fingers, 2 ohm). Neither counts the resistance of the source, supply and input wiring, which Magic's RC extraction puts at a further 0.3 to 0.4 dB at ss_hot (design notes, Noise with every effect counted).
 
@@ -89,23 +89,23 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1692109, with an empty HOME and the shared lock beside it, passed on 8 cores in 1083 s of wall time (18 minutes) and 68.8 CPU-minutes of user and system time (synthesis, layout, flow and tests included): 262 tests passed, `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The CPU time of the main benches, summed over their runs, from the same run (ngspice analysis time for decks, the time that a command bench reports for its own steps):
+`.ci/run` on a clean clone of commit 56ab0a6, with an empty HOME and the shared lock beside it, passed on 8 cores in 1120 s of wall time (19 minutes) and 70.9 CPU-minutes of user and system time (synthesis, layout, flow and tests included): 262 tests passed, `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The CPU time of the main benches, summed over their runs, from the same run (ngspice analysis time for decks, the time that a command bench reports for its own steps):
 
 | Configuration | Bench | Runs | CPU s |
 |---|---|---|---|
-| ditan | wake | 4 | 1677.5 |
-| ditan | startup | 4 | 201.9 |
-| ditan | sleep | 4 | 168.5 |
-| ditan | model | 4 | 168.0 |
-| ditan | compression | 1 | 160.7 |
-| ditan | power | 1 | 91.4 |
-| ditan | sequencer_flow | 1 | 77.2 |
-| ditan | balance | 120 | 29.9 |
-| ditan | gate_noise | 4 | 18.5 |
-| ditan | em | 1 | 2.1 |
-| ditan | all 171 runs | 171 | 2602.0 |
-| ditan_crossings | wake | 2 | 836.2 |
-| ditan_crossings | all | 102 | 953.3 |
+| ditan | wake | 4 | 1790.7 |
+| ditan | startup | 4 | 192.9 |
+| ditan | model | 4 | 156.1 |
+| ditan | sleep | 4 | 148.3 |
+| ditan | compression | 1 | 147.2 |
+| ditan | power | 1 | 92.0 |
+| ditan | sequencer_flow | 1 | 70.3 |
+| ditan | balance | 120 | 30.1 |
+| ditan | gate_noise | 4 | 17.8 |
+| ditan | em | 1 | 1.9 |
+| ditan | all 171 runs | 171 | 2653.2 |
+| ditan_crossings | wake | 2 | 876.1 |
+| ditan_crossings | all | 102 | 993.7 |
 | ditan_core | core_input | 4 | 0.2 |
 
 The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run, and the fault reruns. The sleep bench now counts both of its runs. The wake deck takes about 7 CPU-minutes a corner, over the plan's 4. Later commits change only documents.
