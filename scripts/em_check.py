@@ -18,6 +18,9 @@ CORE_PATH = "xdut.xcore"  # ditan_analog as benches/include/analog.spice places 
 # The LEF rates average current at a junction temperature of 90 C. Black's equation with a current
 # exponent of 2 and an activation energy near 0.9 eV keeps the lifetime at 105 C with 0.55 of it.
 DERATE = 0.55
+# A branch under this has no bias, so every path would read as far inside its rating. Awake the
+# smallest branch, the CG stack, carries about 0.5 mA at ss_cold and 1.4 mA at ff_hot.
+AWAKE_MA = 0.1
 
 BRANCHES = {
     "cgn": ("nfet_01v8_lvt", "vb_cgn", "d_cgn"),  # CG stack current
@@ -232,6 +235,8 @@ def branch_currents(output, fingers):
         if total == 0 or any(value * total <= 0 for value in values[branch]):
             raise BenchError(f"branch {branch}: fingers carry no current or carry it both ways")
         currents[branch] = abs(total) * 1e3
+        if currents[branch] < AWAKE_MA:
+            raise BenchError(f"branch {branch} carries {currents[branch]:.3g} mA, so the circuit is not awake")
     return currents
 
 

@@ -213,6 +213,7 @@ def test_branch_currents_summed_in_milliamps():
     ("em_finger cgn nan\nem_finger csn 2.6e-3\nem_finger csn 2.6e-3\nem_finger csp 3.1e-3\n", "not finite"),
     ("em_finger cgn 1.4e-3\nem_finger csn 2.6e-3\nem_finger csn 2.6e-3\nem_finger csp\n", "0 finger currents"),
     ("Error: no such vector\nem_finger cgn 1.4e-3\n", "no such vector"),
+    ("em_finger cgn 2e-8\nem_finger csn 2.6e-3\nem_finger csn 2.6e-3\nem_finger csp 3.1e-3\n", "not awake"),
 ])
 def test_bad_currents_fail(output, message):
     with pytest.raises(BenchError, match=message):

@@ -261,6 +261,13 @@ start, fast and ready follow the second synchroniser stage, and one sky130_fd_sc
 - **The power bench printed nothing.** With ready at about 921 ns after en, ready crossed at 1021 ns into the bench, after the start of the averaging window at 1000 ns, and the bench refused the figure as it should. The window now runs from 1100 to 1300 ns, and the known-answer case with ready inside the window moved with it.
 - **The startup bench stopped on an unknown subcircuit.** ditan_control gained the start_b output for the CS gate holds, and the bench's gap cases still used the old port list. They take the new list, and their start pulse lasts eleven cycles, as the sequencer now gives it; the figures did not move (91.5 ns worst settling, 32.2 uA lowest current).
 
+## Benches after the redraw
+
+- **make check failed on the CPU-time report.** The gate-noise and EM benches printed no CPU time, and `scripts/bench_times.py` refuses a command bench without one, so `.ci/run` on commit de3de6a exited 2 after every configuration had run. Both benches now print their own and their children's CPU time, from `scripts/bench_common.py`.
+- **make mismatch stopped after its first corner set.** `signoff sim` exits non-zero when a sample misses a row (the phase row here), so the skewed corner and the summaries never ran. The target goes on past a missed row, and the summaries still fail on any sample that printed no figure.
+- **A crossing run lost its layout.** `make mismatch` redraws the core, and `make layout` empties `build/layout` first, so the skewed crossing run started beside it found no GDS and no gate record for every bench on the core. It was run again alone. Targets that read `build/layout` are not run beside one that redraws it.
+- **The EM bench would pass a circuit with no bias.** With every branch near zero current each path reads far inside its rating. A branch under 0.1 mA now fails the bench, with a test.
+
 ## Records
 
 ### Crossings
