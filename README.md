@@ -108,7 +108,7 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 | ditan_crossings | all | 102 | 993.7 |
 | ditan_core | core_input | 4 | 0.2 |
 
-The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run, and the fault reruns. The sleep bench now counts both of its runs. The wake deck takes about 7 CPU-minutes a corner, over the plan's 4. Later commits change only documents.
+The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run, and the fault reruns. The sleep bench now counts both of its runs. The wake deck takes about 7 CPU-minutes a corner, over the plan's 4. Commit 83f2c77 adds a check to the EM bench that refuses a branch without bias current, and design notes; `.ci/run` on a clean clone of it also passed (1123 s of wall time, 72.5 CPU-minutes, 263 tests, the same verdicts and the same figures). Later commits change only documents.
 
 ## Ports
 
