@@ -186,6 +186,11 @@ The same reading listed cases for the sequencer's own benches. Each is a case of
      - serious
      - Outputs gated with bias_en, flops with asynchronous clears.
      - ``sequencer_reset`` test: no X or Z output on any cycle from the release of reset, with en low and with en high at reset, on the RTL and on the gate netlist.
+   * - S5
+     - With en, or en and rst_n, low from their declarations, the RTL clears saw no edge and stayed unknown.
+     - minor
+     - The clear is driven from always_comb.
+     - ``sequencer_reset`` instances "declared_low" and "en_declared_low".
 
 The minor findings of the same pass that name no repair number:
 

@@ -28,7 +28,10 @@ module ditan_sequencer #(
   // REFERENCE ENABLE
   // The bias starts while en is still being synchronised, so it follows en without a clock.
   assign bias_en = en & rst_n;
-  assign asleep  = ~bias_en;
+
+  // The clear is driven from always_comb, which runs once at time zero after every procedure has
+  // started, so the clears take effect when en or rst_n is low from time zero with no edge of its own.
+  always_comb asleep = ~bias_en;
 
   // CLOCK GATE
   // Shut asleep, whichever input put the sequencer to sleep, and shut once ready is set.
@@ -69,8 +72,7 @@ module ditan_sequencer #(
   end
 
   // OUTPUTS
-  // Gated with bias_en as well, so that every output drops with en at once and is defined asleep
-  // even where a simulator never saw the clear.
+  // Gated with bias_en as well, so that every output is low asleep whatever state the flops hold.
   assign start = start_q & bias_en;
   assign fast  = fast_q & bias_en;
   assign ready = ready_q & bias_en;

@@ -213,7 +213,6 @@ module ditan_sequencer_tb;
     ready_cycles = dut.READY_CYCLES;
     clock_running = 1'b1;
 
-    // Assigned here rather than in the declarations, so that the asynchronous clears see an edge.
     test_case = "reset at time zero";
     rst_n = 1'b0;
     en = 1'b0;

@@ -216,7 +216,7 @@ The load resistors' own current density and the local interconnect inside the ge
 - **Wake bench compared against an unsettled gain.** The first wake bench took the settled gain 490 ns after ready, where the gain was still rising 0.3 dB in 200 ns, and so passed a 1.8 dB error as 0.6 dB. The settled gain is now taken twice, 200 ns apart, and a wake whose gain still moves by more than 0.05 dB has no settled value and fails the bench.
 - **Sequencer miscounted at ff_hot in the whole-circuit transient.** With a 0.5 ns step limit the counter's next state raced the gated clock, so start and fast ended after half their cycles and ready came 480 ns after en. A step limit of 0.3 ns or less gives the right sequence; the wake and power benches use 0.2 ns.
 - **Outputs of the sequencer read by its own logic.** Synthesis used the bias_en port net as the flops' reset and the clock-gate input, so the analog load on bias_en (sleep-switch gates and the bias's enable kicks) sat on an internal net of the logic. Every output now has its own sky130_fd_sc_hd__buf_4, added when the netlist is mapped to SPICE.
-- **RTL outputs unknown in simulation until the first wake.** The flops' asynchronous clear only acts on an edge in RTL simulation, and en held low from time zero gives none, so the count stayed unknown in an Icarus run. Every output is now gated with bias_en as well, so it is defined while asleep and drops with en at once.
+- **RTL outputs unknown with en or rst_n low from time zero.** The flops' asynchronous clear only acts on an edge in RTL simulation, and an input low from its declaration gives none, so the state stayed unknown in Icarus and ready never rose. The clear is now driven from `always_comb`, which runs once at time zero after every procedure has started, so the clears see it rise. Every output is also gated with bias_en, so it is low asleep whatever state the flops hold.
 
 ## Output levels at ready (R5)
 
