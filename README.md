@@ -45,7 +45,7 @@ The noise figure rows say whether the gate resistance is counted. The kit's MOS 
 | Stability factor mu, 10 MHz to 6 GHz | >= 1 | 1.42 (ss_hot) | 1.56 | extracted core | met |
 | Whole circuit on transistors, gain at 500 MHz after wake | >= 12 dB | 15.52 dB (ss_cold) | 16.76 dB | extracted core | met |
 | en rising to ready rising | <= 1000 ns | 921.6 ns (ss_cold) | 920.8 ns | extracted core | met |
-| Gain at ready against its settled value | <= 1 dB | 0.24 dB (ss_cold) | 0.05 dB | extracted core | met |
+| Gain at ready against its settled value (en with a clock edge) | <= 1 dB | 0.24 dB (ss_cold) | 0.05 dB | extracted core | met |
 | Model gain at 500 MHz against the transistors | <= 0.5 dB | 0.039 dB (ff_hot) | 0.028 dB | model and extracted core | met |
 | Sequencer self-checking bench failures | 0 | | 0 | RTL in Icarus | met |
 | Sequencer unknown outputs after reset | 0 | | 0 | RTL and gate netlist in Icarus | met |

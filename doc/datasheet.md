@@ -26,11 +26,11 @@ DITAN is a hard macro for a cable and terrestrial TV tuner on SKY130. It takes a
 | vdd | supply | analog supply, 1.62 to 1.98 V |
 | vccd | supply | sequencer supply, 1.62 to 1.98 V, independent of vdd |
 | vss | ground | common ground of both supplies |
-| rf_in | input | RF input, AC-coupled off-chip; rests near its awake level asleep |
+| rf_in | input | RF input, AC-coupled off-chip. Asleep it rises toward vdd, and the start pulse pulls it back down at wake. |
 | out_p | output | output on the common-gate side, drives 1 pF |
 | out_n | output | output on the common-source side, drives 1 pF |
 | clk | input | 25 MHz clock on vccd |
-| rst_n | input | asynchronous reset, low forces sleep |
+| rst_n | input | asynchronous reset, low forces sleep. Hold rst_n or en low while vccd comes up, because the flops have no power-on clear. |
 | en | input | asynchronous wake request, high to wake |
 | ready | output | high once the gain is within 1 dB of its final value |
 
@@ -65,7 +65,7 @@ Every figure below is a simulation in ngspice of the kit's transistor models. Th
 | sleep current, clock running | 0.17 uA | 1.59 uA (ff_hot) | <= 5 uA |
 | input 1 dB compression at 500 MHz | -8.16 dBm | | >= -12 dBm (stretch) |
 | wake time, en to ready | 920.8 ns | 921.6 ns (ss_cold) | <= 1000 ns |
-| gain at ready against settled | 0.05 dB | 0.24 dB (ss_cold) | <= 1 dB |
+| gain at ready against settled (en with a clock edge) | 0.05 dB | 0.24 dB (ss_cold) | <= 1 dB |
 
 The summary is taken from the tables that follow, which come from the sign-off run of commit 56ab0a6 (.ci/run on a clean clone, 2026-12-24). The power at tt with low resistors and the skewed S11 are crossing rows.
 
@@ -161,9 +161,9 @@ The sequencer counts the 25 MHz clock. bias_en follows en at once, so the refere
 
 ![Wake waveform](wake.png)
 
-While fast is high, the coupling and summing capacitors charge through switches across their gate resistors. While start is high, the common-source gates are held at local copies of their bias levels, and a pull-down in parallel with the CG pMOS brings X down when the 1 nF starts near vdd. Both let go about 320 ns before fast falls, so X and the common-source gates have settled when the follower gates are released. The wake bench wakes the whole circuit with the 1 nF starting at 0 V and at vdd, sleeps and wakes again, and wakes after a 5 ns gap in en. At ready the gain is within 0.24 dB of its settled value, and the output DC levels are within 9.3 mV (common mode) and 4.2 mV (differential) of theirs, so a DC-coupled mixer sees no step after ready.
+While fast is high, the coupling and summing capacitors charge through switches across their gate resistors. While start is high, the common-source gates are held at local copies of their bias levels, and a pull-down in parallel with the CG pMOS brings X down when the 1 nF starts near vdd. Both let go about 320 ns before fast falls, so X and the common-source gates have settled when the follower gates are released. The wake bench wakes the whole circuit with the 1 nF starting at 0 V and at vdd, sleeps and wakes again, and wakes after a 5 ns gap in en. In these wakes, where en rises with a clock edge, the gain at ready is within 0.24 dB of its settled value, and the output DC levels are within 9.3 mV (common mode) and 4.2 mV (differential) of theirs, so a DC-coupled mixer sees no step after ready. An en just ahead of a clock edge brings ready one cycle sooner, with more of the settling left.
 
-Asleep, by en low or by rst_n low, every bias line is parked, the common-source load branches are opened by series switches, and the clock gate of the sequencer is shut, so the clock runs into one gating cell only. The sleep current of both supplies is 1.59 uA at ff_hot, the worst locked corner (3.2 uA at fs, 105 C, 1.62 V).
+Asleep, by en low or by rst_n low, every bias line is parked, the common-source load branches are opened by series switches, and the clock gate of the sequencer is shut, so the clock runs into one gating cell only. The sleep current of both supplies is 1.59 uA at ff_hot, the worst locked corner (3.2 uA at fs, 105 C, 1.62 V). This is the settled current, reached once the 1 nF has recharged toward vdd.
 
 ## Layout
 
