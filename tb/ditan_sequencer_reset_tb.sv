@@ -108,8 +108,11 @@ module ditan_sequencer_reset_tb;
 
     while (ready !== {CASES{1'b1}} && cycle < MAX_CYCLES)
       @(posedge clk);
-    if (cycle >= MAX_CYCLES)
+    // A wake that never reaches ready leaves the test without a figure, so a stuck output fails it.
+    if (cycle >= MAX_CYCLES) begin
       $display("ready did not rise in every instance within %0d cycles", MAX_CYCLES);
+      $finish;
+    end
     repeat (4) @(posedge clk);
 
     #15;
