@@ -14,7 +14,8 @@ let level_dbm = -30
 while level_dbm < 5
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^(level_dbm / 10))
   alter @vsrc[sin] = [ 0 $&amplitude 500e6 ]
-  tran 10p 40n 0 20p
+  * Steps of at most 50 ps give 40 points a tone period; at tt, 20 ps steps read the same compression point.
+  tran 10p 40n 0 50p
   let output = v(out_p) - v(out_n)
   wrdata compression_{$&level_dbm}.txt output
   let level_dbm = level_dbm + 2

@@ -81,7 +81,8 @@ xgap40_start gap_case gap=40e-9 delay=80e-9 pulse=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 1500n
+* Steps of at most 0.5 ns: at tt the settling times came within 0.25 ns of those at 0.2 ns steps.
+tran 0.2n 1500n 0 0.5n
 let i_ref = @m.xref.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 let i_ramp = @m.xramp.xmn_diode.msky130_fd_pr__nfet_01v8[id]
 let i_wake = @m.xwake.xmn_diode.msky130_fd_pr__nfet_01v8[id]

@@ -7,6 +7,8 @@ import wake
 from measure import MeasureError
 
 SUPPLY = 1.8
+SETTLED_END = 1690e-9
+TONE_EVERYWHERE = [(0.0, 1.0)]
 
 
 def wake_record(ready_delay, gain_at_ready, gain_final, settle_tau=20e-9, en_at=100e-9, stop=1700e-9):
@@ -29,13 +31,18 @@ def wake_record(ready_delay, gain_at_ready, gain_final, settle_tau=20e-9, en_at=
     }
 
 
+def measure(waves, tone_on=TONE_EVERYWHERE):
+    settled = wake.measure_settled(waves, SETTLED_END, tone_on)
+    return settled, wake.measure_wake(waves, 0.0, SUPPLY, settled, tone_on)
+
+
 def test_known_wake():
-    waves = wake_record(800e-9, 14.0, 15.0, settle_tau=1e-12)
-    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
-    assert result["ready_ns"] == pytest.approx(800.0, abs=0.1)
-    assert result["gain_db"] == pytest.approx(15.0, abs=0.05)
+    waves = wake_record(900e-9, 14.0, 15.0, settle_tau=1e-12)
+    settled, result = measure(waves)
+    assert result["ready_ns"] == pytest.approx(900.0, abs=0.1)
+    assert settled["gain_db"] == pytest.approx(15.0, abs=0.05)
     assert result["gain_error_db"] < 0.05
-    assert result["drift_db"] < 0.01
+    assert settled["drift_db"] < 0.01
     assert result["cm_offset_mv"] < 0.1
     assert result["dm_offset_mv"] < 0.1
 
@@ -47,19 +54,19 @@ def test_known_wake():
     (0.010, -0.010, 0.0, 20.0),
 ])
 def test_output_levels_at_ready(out_p_step, out_n_step, common, differential):
-    waves = wake_record(800e-9, 15.0, 15.0)
+    waves = wake_record(900e-9, 15.0, 15.0)
     # Each output keeps its step from before ready until well after it, then sits at its settled level.
-    held = waves["time"] < 1500e-9
+    held = waves["time"] < 1300e-9
     waves["v(out_p)"] = waves["v(out_p)"] + np.where(held, out_p_step, 0.0)
     waves["v(out_n)"] = waves["v(out_n)"] + np.where(held, out_n_step, 0.0)
-    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+    _, result = measure(waves)
     assert result["cm_offset_mv"] == pytest.approx(common, abs=0.5)
     assert result["dm_offset_mv"] == pytest.approx(differential, abs=0.5)
 
 
 def test_gain_step_at_ready_is_seen():
-    waves = wake_record(800e-9, 13.0, 15.0, settle_tau=8e-9)
-    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+    waves = wake_record(900e-9, 13.0, 15.0, settle_tau=8e-9)
+    _, result = measure(waves)
 
     # The window after ready reads the mean of the tone's envelope over its ten periods.
     after = np.linspace(0, wake.WINDOW_S, 20001)
@@ -70,39 +77,60 @@ def test_gain_step_at_ready_is_seen():
 
 
 def test_slow_wake_is_not_settled():
-    waves = wake_record(800e-9, 13.0, 15.0, settle_tau=600e-9)
-    result = wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
-    summary, unsettled = wake.summarise({"slow": result})
-    assert unsettled == ["slow"]
+    waves = wake_record(900e-9, 13.0, 15.0, settle_tau=600e-9)
+    settled, result = measure(waves)
+    summary, unsettled = wake.summarise({"slow": result}, settled)
+    assert unsettled
     assert "gain_error_db" not in summary
 
 
 def test_ready_before_the_tone_has_no_gain():
-    waves = wake_record(800e-9, 15.0, 15.0)
-    gate = waves["time"] > 1000e-9
+    waves = wake_record(900e-9, 15.0, 15.0)
+    gate = waves["time"] > 1100e-9
     for name in ("v(rf_in)", "v(out_p)", "v(out_n)"):
         dc = 0.95 if name == "v(rf_in)" else 0.7
         waves[name] = dc + (waves[name] - dc) * np.where(gate, 1.0, 0.01)
     with pytest.raises(MeasureError):
-        wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+        measure(waves)
+
+
+def test_ready_outside_the_tone_windows_is_refused():
+    waves = wake_record(900e-9, 15.0, 15.0)
+    windows = [(1010e-9, 1015e-9), (1440e-9, 1500e-9), (1640e-9, 1700e-9)]
+    with pytest.raises(MeasureError, match="not inside a tone window"):
+        measure(waves, windows)
+
+
+def test_settled_window_outside_the_tone_is_refused():
+    waves = wake_record(900e-9, 15.0, 15.0)
+    with pytest.raises(MeasureError, match="settled window"):
+        measure(waves, [(900e-9, 1100e-9), (1640e-9, 1700e-9)])
+
+
+@pytest.mark.parametrize("ready_delay", [300e-9, 850e-9, 960e-9])
+def test_ready_off_the_sequencer_count_is_refused(ready_delay):
+    waves = wake_record(ready_delay, 15.0, 15.0)
+    with pytest.raises(MeasureError, match="clock cycles"):
+        measure(waves)
 
 
 def test_ready_before_en_is_not_taken():
-    waves = wake_record(800e-9, 15.0, 15.0)
+    waves = wake_record(900e-9, 15.0, 15.0)
     waves["v(ready)"] = np.full_like(waves["time"], SUPPLY)
     with pytest.raises(MeasureError):
-        wake.measure_wake(waves, 0.0, 1690e-9, SUPPLY)
+        measure(waves)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_summary_takes_the_worst_wake_in_either_order(order):
     results = {
-        "a": {"ready_ns": 790.0, "gain_db": 15.0, "gain_error_db": 0.2, "drift_db": 0.0, "cm_offset_mv": 12.0, "dm_offset_mv": 3.0},
-        "b": {"ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6, "drift_db": 0.0, "cm_offset_mv": 5.0, "dm_offset_mv": 8.0},
+        "a": {"ready_ns": 890.0, "gain_error_db": 0.2, "cm_offset_mv": 12.0, "dm_offset_mv": 3.0},
+        "b": {"ready_ns": 910.0, "gain_error_db": 0.6, "cm_offset_mv": 5.0, "dm_offset_mv": 8.0},
     }
+    settled = {"gain_db": 14.0, "drift_db": 0.0}
     ordered = {name: results[name] for name in order}
-    summary, unsettled = wake.summarise(ordered)
-    assert unsettled == []
+    summary, unsettled = wake.summarise(ordered, settled)
+    assert not unsettled
     assert summary == {
-        "ready_ns": 810.0, "gain_db": 14.0, "gain_error_db": 0.6, "cm_offset_mv": 12.0, "dm_offset_mv": 8.0
+        "ready_ns": 910.0, "gain_db": 14.0, "gain_error_db": 0.6, "cm_offset_mv": 12.0, "dm_offset_mv": 8.0
     }

@@ -1,4 +1,8 @@
 * DUT, SUPPLIES AND LOADS
+* The kit cells' internal nodes hold a few fC, under ngspice's default charge tolerance of 10 fC, so their
+* truncation error would bound no step and only a small maximum step kept the sequencer right. At 0.1 fC
+* it bounds the step at every clock edge, and the benches may take long steps between the edges.
+.option chgtol=1e-16
 .include ip/ditan_analog.spice
 .include ip/ditan.spice
 xdut vdd vccd 0 rf_in out_p out_n clk rst_n en ready ditan

@@ -3,7 +3,8 @@
 .control
 set num_threads=1
 save vdd#branch vccd#branch ready en rf_in
-tran 0.2n 1300n
+* Steps of at most 1 ns between the clock edges, which the charge tolerance bounds.
+tran 0.2n 1300n 0 1n
 let vhalf = vccd_level / 2
 
 * A failed meas keeps the value it had, so each starts from a value that no real run gives.

@@ -3,10 +3,11 @@
 set num_threads=1
 save vdd#branch vccd#branch
 
+* Steps of at most 2 ns between the clock edges, which the charge tolerance bounds.
 * ASLEEP BY EN
 alterparam sleep_case=0
 reset
-tran 0.5n 800n
+tran 0.5n 800n 0 2n
 let i_vdd = 1
 let i_vccd = 1
 meas tran i_vdd avg vdd#branch from=400n to=800n
@@ -22,7 +23,7 @@ rusage time
 * ASLEEP BY RESET
 alterparam sleep_case=1
 reset
-tran 0.5n 800n
+tran 0.5n 800n 0 2n
 let i_vdd = 1
 let i_vccd = 1
 meas tran i_vdd avg vdd#branch from=400n to=800n

@@ -214,7 +214,7 @@ The load resistors' own current density and the local interconnect inside the ge
 
 - **CS gate bias lines dragged at wake.** With the 1 nF starting at 0 V, X rises about 0.95 V during the wake, and the fast-charge gates passed the charge of the CS coupling capacitors (9.6 pF and 4 pF) into vb_csp and vb_csn. vb_csp reached 1.07 V against 0.72 V, and the gain at ready was 13.6 dB against 15.4 dB settled (`wake` bench at tt). The core now holds each CS gate during fast at a local copy of its own level (a one-tenth replica pair, switched by fast), so the bias lines see only the gate resistors. The gain error at ready is 0.06 dB at tt.
 - **Wake bench compared against an unsettled gain.** The first wake bench took the settled gain 490 ns after ready, where the gain was still rising 0.3 dB in 200 ns, and so passed a 1.8 dB error as 0.6 dB. The settled gain is now taken twice, 200 ns apart, and a wake whose gain still moves by more than 0.05 dB has no settled value and fails the bench.
-- **Sequencer miscounted at ff_hot in the whole-circuit transient.** With a 0.5 ns step limit the counter's next state raced the gated clock, so start and fast ended after half their cycles and ready came 480 ns after en. A step limit of 0.3 ns or less gives the right sequence; the wake and power benches use 0.2 ns.
+- **Sequencer miscounted at ff_hot in the whole-circuit transient.** With a 0.5 ns step limit the counter's next state raced the gated clock, so start and fast ended after half their cycles and ready came 480 ns after en. A step limit of 0.3 ns or less gave the right sequence. The whole-circuit benches now bound the step through the charge tolerance instead (Bench cost and step control).
 - **Outputs of the sequencer read by its own logic.** Synthesis used the bias_en port net as the flops' reset and the clock-gate input, so the analog load on bias_en (sleep-switch gates and the bias's enable kicks) sat on an internal net of the logic. Every output now has its own sky130_fd_sc_hd__buf_4, added when the netlist is mapped to SPICE.
 - **RTL outputs unknown with en or rst_n low from time zero.** The flops' asynchronous clear only acts on an edge in RTL simulation, and an input low from its declaration gives none, so the state stayed unknown in Icarus and ready never rose. The clear is now driven from `always_comb`, which runs once at time zero after every procedure has started, so the clears see it rise. Every output is also gated with bias_en, so it is low asleep whatever state the flops hold.
 
@@ -267,6 +267,11 @@ start, fast and ready follow the second synchroniser stage, and one sky130_fd_sc
 - **make mismatch stopped after its first corner set.** `signoff sim` exits non-zero when a sample misses a row (the phase row here), so the skewed corner and the summaries never ran. The target goes on past a missed row, and the summaries still fail on any sample that printed no figure.
 - **A crossing run lost its layout.** `make mismatch` redraws the core, and `make layout` empties `build/layout` first, so the skewed crossing run started beside it found no GDS and no gate record for every bench on the core. It was run again alone. Targets that read `build/layout` are not run beside one that redraws it.
 - **The EM bench would pass a circuit with no bias.** With every branch near zero current each path reads far inside its rating. A branch under 0.1 mA now fails the bench, with a test.
+
+## Bench cost and step control
+
+- **The wake bench timed out in CI.** CI on commit a3b91d1 failed after 2926 s: the wake deck took about 15 CPU-minutes a corner here (two 3.7 us runs at tt, 889 s of analysis) against its 20-minute bench limit, on a 2-core machine that ran it slower. Two causes. The 0.2 ns step limit held every run at 5 points a ns, settled or not, because it was what kept the sequencer right: the kit cells' internal nodes hold a few fC, under ngspice's default charge tolerance of 10 fC, so truncation error bounded no step at a clock edge, and with a 1 ns limit ready came 320 ns after en at tt (15 cycles early). And each of the four wakes was followed by its own 670 ns settle. The whole-circuit include now sets chgtol to 0.1 fC, so truncation error bounds the step at every clock edge, and the wake, power and sleep decks step up to 1, 1 and 2 ns between edges; with 1 fC ready was also right at tt. A clock with smooth edges and no breakpoints miscounted even so (at 0.1 fC ready never rose), so the bench keeps the pulse clock. A 6 mV tone sets no step either, so a 1 pF on a 1 GHz source, on only in the tone windows, holds 0.13 ns steps there; at tt the settled gain reads 16.769 dB, against 16.771 dB at a 0.1 ns limit and 16.762 dB at the old 0.2 ns. The runs are now 3.07 and 2.07 us: the settled gain and levels are taken once, from the first run, and the 5 ns gap follows the second run's ready. The deck now counts clock cycles from en to ready and refuses a wake outside 22 to 23 of them, and a ready outside its tone window. Analysis time at tt, with six other runs sharing the machine: wake 549 s, power 159 s, sleep 60 s (`signoff sim signoff/ditan.toml wake power sleep startup compression --corner tt`), against 889 s alone and 288 and 128 s with three others before. The startup deck steps up to 0.5 ns (settling within 0.25 ns of the 0.2 ns figures at tt) and the compression deck up to 50 ps (the same -8.16 dBm).
+- **The wake bench understated the output offsets at ready.** Each run used to take its settled levels from its own window 670 ns after ready. With the 1 nF starting at vdd at ss_cold the levels there were still moving: a run that stayed awake read 642.84 mV common mode and 2.45 mV differential at that window, rising about 2.5 mV in 200 ns, against 645.78 and -0.09 mV in the run from 0 V, which moved 0.11 and 0.19 mV in its last 200 ns. So the offsets at ready of that wake read 9.3 and 2.0 mV where they are 12.2 and 4.6 mV (limits 20 and 10). The gain had settled, and the drift check only read the gain. Every wake is now held to the run from 0 V, and the bench prints that window's level drift beside its gain drift.
 
 ## Records
 
