@@ -62,13 +62,12 @@ The noise figure rows say whether the gate resistance is counted. The kit's MOS 
 
 `signoff/ditan_crossings.toml` holds the crossings where a case once failed or came within 0.3 dB of a limit: NF at ff, 105 C, 1.62 V, low resistors (4.60 dB, 4.65 dB with gate resistance); power at tt with low resistors (21.95 mW); headroom at ss, 1.62 V, low resistors, cold and hot (61.5 and 75.0 mV); the whole circuit with vdd and vccd apart when cold (gain 15.52 dB, output levels at ready 4.5 and 6.0 mV); and at the skewed process corners at 1.62 V (sf is fast nMOS with slow pMOS), NF at sf and fs, 105 C, high resistors (4.91 and 4.71 dB, 4.95 and 4.76 dB with gate resistance), S11 at fs, 105 C, high resistors (-7.05 dB) and the imbalance over 30 samples at fs, -40 C, both resistor corners, and fs, 105 C, low resistors (1.36 dB worst). `ditan` ends in SIGNOFF OPEN, with only the phase row failing and listed, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The five planted faults (core circuit, buffer circuit that moves a model figure, core layout well, CS nMOS fingers contacted at one end, sequencer logic) are caught. The crossing tables, the phase study, the RC cross-check, the current-path table, the mismatch record and the noise and device-voltage records are in `doc/design_notes.md`.
 
-`signoff/pending` holds five open items, and `make check` prints that list after the sign-off runs:
+`signoff/pending` holds four open items, and `make check` prints that list after the sign-off runs:
 
 - the phase row (5.72 degrees at ss_hot over the samples, three recorded attempts), because every trim that meets it puts the noise figure with gate resistance at its limit;
 - the noise figure with every wiring resistance counted (5.27 to 5.38 dB at ss_hot with Magic's RC extraction);
 - the headroom at the skewed crossings (the CG pMOS at -31 mV at fs, 105 C, 1.62 V, low resistors, where the rows still hold);
-- the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages`);
-- the CPU time of CI (150.3 CPU-minutes for the benches alone on the host of the e8046fe run, against 150 for the whole run, section CI time).
+- the device voltages at the enable edges (2.37 V against 1.98 V for a few ns at ff_hot, from `make device-voltages` with the wake deck before commit 122116e).
 
 ## Sign-off
 
@@ -90,26 +89,7 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e8046fe, with an empty HOME and the shared lock beside it, passed on 8 cores in 2388 s of wall time (40 minutes). 263 tests passed, `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, `ditan_core` and `ditan_crossings` ended in SIGNOFF PASS, the five planted faults were caught, and every figure of the datasheet's row tables came out as in the run of 56ab0a6. The total CPU time of this run was not measured. The CPU time of the main benches, summed over their runs, is below beside the run of 56ab0a6 (ngspice analysis time for decks, the time that a command bench reports for its own steps):
-
-| Configuration | Bench | Runs | CPU s, e8046fe | CPU s, 56ab0a6 |
-|---|---|---|---|---|
-| ditan | wake | 4 | 4396.1 | 1790.7 |
-| ditan | startup | 4 | 663.8 | 192.9 |
-| ditan | compression | 1 | 511.3 | 147.2 |
-| ditan | model | 4 | 491.7 | 156.1 |
-| ditan | sleep | 4 | 447.9 | 148.3 |
-| ditan | power | 1 | 298.9 | 92.0 |
-| ditan | sequencer_flow | 1 | 151.3 | 70.3 |
-| ditan | balance | 120 | 77.4 | 30.1 |
-| ditan | gate_noise | 4 | 39.3 | 17.8 |
-| ditan | em | 1 | 3.8 | 1.9 |
-| ditan | all | 171 | 7098.5 | 2653.2 |
-| ditan_crossings | wake | 2 | 1652.6 | 876.1 |
-| ditan_crossings | all | 102 | 1921.5 | 993.7 |
-| ditan_core | core_input | 4 | 0.3 | 0.2 |
-
-The circuit netlists are the same in both runs, and the host is slower: the balance bench at tt, run alone on the idle machine after CI, took 0.45 to 0.54 s of analysis a run, against 0.25 s a run in the run of 56ab0a6. On this host the benches alone take 150.3 CPU-minutes, over the 150 CPU-minutes that CI may take, where the whole run of 56ab0a6 took 70.9. The wake deck takes about 18 CPU-minutes a corner here, and 7 on the earlier host, against the plan's 4. The analysis time leaves out ngspice's netlist parsing, about 1 to 2 s a run, and the fault reruns.
+`.ci/run` on a clean clone of commit 122116e, with an empty HOME and the shared lock beside it, passed on 8 cores in 1744 s of wall time and 113.5 CPU-minutes (6654 s user and 155 s system, GNU time around `.ci/run`). `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The benches' own CPU time was 4234 s in `ditan` (wake 2632 s over four corners) and 1620 s in `ditan_crossings` (wake 1362 s at two crossings); `make check` prints each bench's CPU time. The figures in the tables above and in the datasheet still come from the run of 56ab0a6; the wake, sleep, power, start-up and compression figures of the 122116e run differ from them (design notes, Bench cost and step control), and the tables were not regenerated from it.
 
 ## Ports
 
