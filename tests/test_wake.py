@@ -134,3 +134,35 @@ def test_summary_takes_the_worst_wake_in_either_order(order):
     assert summary == {
         "ready_ns": 910.0, "gain_db": 14.0, "gain_error_db": 0.6, "cm_offset_mv": 12.0, "dm_offset_mv": 8.0
     }
+
+
+def deck_windows():
+    """Tone windows of benches/wake.sp for each record: the .param values, then the second run's alterparams."""
+    import os
+    import re
+    path = os.path.join(os.path.dirname(__file__), "..", "benches", "wake.sp")
+    text = open(path).read()
+    scale = {"n": 1e-9, "u": 1e-6}
+
+    def value(word):
+        return float(word[:-1]) * scale[word[-1]]
+
+    first = {k: value(v) for k, v in re.findall(r"\b(w[1-4][ab])=([0-9.]+[nu])", text.split(".control")[0])}
+    second = dict(first)
+    second.update({k: value(v) for k, v in re.findall(r"alterparam (w[1-4][ab])=([0-9.]+[nu])", text)})
+    return first, second
+
+
+def fully_on(params, stop):
+    spans = [(params[f"w{i}a"] + 10e-9, params[f"w{i}b"] - 10e-9) for i in range(1, 5)]
+    return [span for span in spans if span[0] < stop]
+
+
+def test_post_windows_are_the_deck_windows():
+    first, second = deck_windows()
+    for record, params, stop in (("wake_x0.txt", first, 3070e-9), ("wake_xvdd.txt", second, 2070e-9)):
+        expected = fully_on(params, stop)
+        assert len(wake.TONE_ON[record]) == len(expected)
+        for (low, high), (deck_low, deck_high) in zip(wake.TONE_ON[record], expected):
+            assert low == pytest.approx(deck_low, abs=1e-12)
+            assert high == pytest.approx(deck_high, abs=1e-12)

@@ -54,8 +54,8 @@ The noise figure rows say whether the gate resistance is counted. The kit's MOS 
 | Sequencer routing and antenna violations | 0 | 0 | | routed sequencer (OpenROAD) | met |
 | Gain with bias_en held low (own row) | <= -20 dB | | -34.9 dB | extracted core | met |
 | vccd to output transfer, 25 to 100 MHz (own row) | <= -50 dB | -157.8 dB (ss_hot) | -165.9 dB | extracted core | met |
-| Output common mode at ready against settled (own row) | <= 20 mV | 9.27 mV (ss_cold) | 5.27 mV | extracted core | met |
-| Differential output at ready against settled (own row) | <= 10 mV | 4.19 mV (tt) | 4.19 mV | extracted core | met |
+| Output common mode at ready against settled (own row) | <= 20 mV | 9.27 mV (ss_cold); 12.17 mV with the 122116e bench | 5.27 mV | extracted core | met |
+| Differential output at ready against settled (own row) | <= 10 mV | 4.19 mV (tt); 4.64 mV (ss_cold) with the 122116e bench | 4.19 mV | extracted core | met |
 | Smallest Vds - Vdsat (own stretch row) | >= 50 mV | 71.1 mV (ff_hot) | 153.2 mV | extracted core | met |
 | Core input capacitance asleep (`signoff/ditan_core.toml`) | <= 2 pF | 1.45 pF (ss_cold) | 1.35 pF | extracted core | met |
 | Core area (`signoff/ditan_core.toml`) | goal 60,000 um2 | 46,142 um2 | | drawn core | met |
@@ -89,7 +89,7 @@ The test command is `make check`. `.ci/run` installs the Python packages in `req
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 122116e, with an empty HOME and the shared lock beside it, passed on 8 cores in 1744 s of wall time and 113.5 CPU-minutes (6654 s user and 155 s system, GNU time around `.ci/run`). `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The benches' own CPU time was 4234 s in `ditan` (wake 2632 s over four corners) and 1620 s in `ditan_crossings` (wake 1362 s at two crossings); `make check` prints each bench's CPU time. The figures in the tables above and in the datasheet still come from the run of 56ab0a6; the wake, sleep, power, start-up and compression figures of the 122116e run differ from them (design notes, Bench cost and step control), and the tables were not regenerated from it.
+`.ci/run` on a clean clone of commit 122116e, with an empty HOME and the shared lock beside it, passed on 8 cores in 1744 s of wall time and 113.5 CPU-minutes (6654 s user and 155 s system, GNU time around `.ci/run`). `ditan` ended in SIGNOFF OPEN with the phase row as its only open item, and `ditan_core` and `ditan_crossings` in SIGNOFF PASS. The benches' own CPU time was 4234 s in `ditan` (wake 2632 s over four corners) and 1620 s in `ditan_crossings` (wake 1362 s at two crossings); `make check` prints each bench's CPU time. The figures in the tables above and in the datasheet still come from the run of 56ab0a6; the wake, sleep, power, start-up and compression figures of the 122116e run differ from them (design notes, Bench cost and step control), and the tables were not regenerated from it. The old wake bench understated the output offsets at ready at ss_cold; the 122116e bench reads 12.17 mV common mode and 4.64 mV differential there (`signoff sim signoff/ditan.toml wake --corner ss_cold` on the 122116e benches, extracted core), as the two rows above say.
 
 ## Ports
 

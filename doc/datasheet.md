@@ -161,7 +161,7 @@ The sequencer counts the 25 MHz clock. bias_en follows en at once, so the refere
 
 ![Wake waveform](wake.png)
 
-While fast is high, the coupling and summing capacitors charge through switches across their gate resistors. While start is high, the common-source gates are held at local copies of their bias levels, and a pull-down in parallel with the CG pMOS brings X down when the 1 nF starts near vdd. Both let go about 320 ns before fast falls, so X and the common-source gates have settled when the follower gates are released. The wake bench wakes the whole circuit with the 1 nF starting at 0 V and at vdd, sleeps and wakes again, and wakes after a 5 ns gap in en. In these wakes, where en rises with a clock edge, the gain at ready is within 0.24 dB of its settled value, and the output DC levels are within 9.3 mV (common mode) and 4.2 mV (differential) of theirs, so a DC-coupled mixer sees no step after ready. An en just ahead of a clock edge brings ready one cycle sooner, with more of the settling left.
+While fast is high, the coupling and summing capacitors charge through switches across their gate resistors. While start is high, the common-source gates are held at local copies of their bias levels, and a pull-down in parallel with the CG pMOS brings X down when the 1 nF starts near vdd. Both let go about 320 ns before fast falls, so X and the common-source gates have settled when the follower gates are released. The wake bench wakes the whole circuit with the 1 nF starting at 0 V and at vdd, sleeps for 400 ns and wakes again, and wakes again after a 5 ns gap in en just after ready; every wake is held to the settled gain and output levels of the wake from 0 V. In these wakes, where en rises with a clock edge, the gain at ready is within 0.24 dB of its settled value, and the output DC levels are within 12.2 mV (common mode, ss_cold) and 4.6 mV (differential, ss_cold) of theirs (`signoff sim signoff/ditan.toml wake --corner ss_cold` on the benches of commit 122116e, extracted core; the row table below is from the run of 56ab0a6, whose bench took each run's own, not yet settled, levels and read 9.27 and 1.95 mV), so a DC-coupled mixer sees no step after ready. An en just ahead of a clock edge brings ready one cycle sooner, with more of the settling left.
 
 Asleep, by en low or by rst_n low, every bias line is parked, the common-source load branches are opened by series switches, and the clock gate of the sequencer is shut, so the clock runs into one gating cell only. The sleep current of both supplies is 1.59 uA at ff_hot, the worst locked corner (3.2 uA at fs, 105 C, 1.62 V). This is the settled current, reached once the 1 nF has recharged toward vdd.
 
